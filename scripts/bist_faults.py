@@ -1,0 +1,166 @@
+"""Self-test against single 2R faults: each fault is planted in the simulated netlist, and the BIST runs until
+BIST_FAIL rises or the verdict is registered."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# units by the nets at their two ends
+UNITS = {
+    "leg 7": ("N7", "L7"),
+    "leg 4": ("N4", "L4"),
+    "leg 0": ("N0", "L0"),
+    "terminator": ("N0", "LT"),
+    "half a of branch 7-6": ("N7", "MA7"),
+    "half b of branch 1-0": ("N1", "MB1"),
+}
+CAMPAIGN = [(unit, kind) for kind in ("open", "half") for unit in UNITS] + [
+    ("leg 7", "ten"), ("half a of branch 7-6", "ten")]
+
+# every unit of the ladder, for the campaign outside CI (FAULT_SET=all)
+EVERY_UNIT = {f"leg {j}": (f"N{j}", f"L{j}") for j in range(8)} | {"terminator": ("N0", "LT")} | {
+    f"half {half} of branch {j}-{j - 1}": (f"N{j}", f"M{half.upper()}{j}") for j in range(7, 0, -1) for half in "ab"}
+FIGURES = {"open": "open_flagged_pct", "half": "half_flagged_pct", "ten": "ten_flagged_pct"}
+
+
+class FaultError(Exception):
+    pass
+
+
+def subcircuit_span(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise FaultError(f"the netlist has no subcircuit {name}")
+    return match.span()
+
+
+def joined_lines(text):
+    """Lines with their + continuations joined, each with its span in the text."""
+    for match in re.finditer(r"(?m)^[^\n]*(?:\n\+[^\n]*)*", text):
+        yield match.group(0).replace("\n+", " "), match.span()
+
+
+def is_resistor(words):
+    plain = [word for word in words if "=" not in word]
+    return words[0][0] in "Rr" or words[0][0] in "Xx" and plain[-1].lower() == "rppd"
+
+
+def unit_line(text, nets):
+    """The one resistor of the ladder whose first two nodes are the unit's nets, in either order."""
+    start, stop = subcircuit_span(text, "r2r_ladder")
+    wanted = {net.lower() for net in nets}
+    found = [(line, start + begin, start + end) for line, (begin, end) in joined_lines(text[start:stop])
+             if len(words := line.split()) >= 3 and is_resistor(words) and {words[1].lower(), words[2].lower()} == wanted]
+    if len(found) != 1:
+        raise FaultError(f"expected one unit between {' and '.join(nets)}, found {len(found)}")
+    return found[0]
+
+
+def plant(text, unit, kind):
+    """The netlist with one fault: the unit open, at half value (a twin in parallel) or 10% low (nine units' worth in parallel)."""
+    nets = EVERY_UNIT[unit]
+    line, begin, end = unit_line(text, nets)
+    words = line.split()
+    if kind == "open":
+        far = 2 if words[2].lower() == nets[1].lower() else 1
+        words[far] = "fault_open"
+        changed = " ".join(words)
+    elif kind == "half":
+        changed = line + "\n" + " ".join([words[0] + "_fault"] + words[1:])
+    elif kind == "ten":
+        length = re.search(r"(?i)\bl\s*=\s*([0-9.]+)u\b", line)
+        if not length:
+            raise FaultError(f"no length in '{line}'")
+        longer = re.sub(r"(?i)\bl\s*=\s*[0-9.]+u\b", f"l={9 * float(length[1]):g}u", line)
+        changed = line + "\n" + " ".join([longer.split()[0] + "_fault"] + longer.split()[1:])
+    else:
+        raise FaultError(f"unknown fault kind {kind}")
+    return text[:begin] + changed + text[end:]
+
+
+def bench_body():
+    """The fault-free BIST bench, its .control section replaced by one that stops at BIST_FAIL or the verdict."""
+    deck = (ROOT / "benches" / "bist.sp").read_text()
+    top = (ROOT / "circuits" / "cosmatch.spice").read_text()
+    top = "\n".join(line for line in top.split("\n") if not line.lower().startswith(".include"))
+    lines = []
+    for line in deck.split("\n")[1:]:
+        include = re.match(r"(?i)\.include\s+(\S+)", line)
+        if include and include[1].endswith("cosmatch.spice"):
+            lines.append(top)
+        elif include and include[1].endswith("cosmatch_logic.spice"):
+            # ngspice lowers the case of sim_args, so the logic is reached through a link in the run folder
+            logic = (ROOT / "rtl" / "cosmatch_logic.spice").read_text()
+            lines.append(logic.replace("$ROOT/build/rtl/cosmatch_logic.vvp", "./cosmatch_logic.vvp"))
+        elif include:
+            lines.append(f".include {(ROOT / 'benches' / include[1]).resolve()}")
+        elif line.lower().startswith(".control"):
+            break
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    lines += [".control", "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", "tran 100p 3.95u 0 1n",
+              "let last = length(time) - 1", "let fail_v = v(bist_fail)[last]", "let done_v = v(bist_done)[last]",
+              "print fail_v done_v", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def run_fault(folder, header, netlist, unit, kind):
+    link = folder / "cosmatch_logic.vvp"
+    if not link.exists():
+        link.symlink_to(ROOT / "build" / "rtl" / "cosmatch_logic.vvp")
+    name = f"{kind}_{re.sub(r'[^a-z0-9]+', '_', unit)}"
+    (folder / f"{name}.cells.spice").write_text(plant(netlist, unit, kind))
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* fault {kind} on {unit}\n.include {header}\n.include {name}.cells.spice\n{bench_body()}\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=3600)
+    try:
+        return unit, kind, verdict(log.read_text(errors="replace"), done.returncode)
+    except FaultError as error:
+        raise FaultError(f"{kind} on {unit}: {error}; see {log}") from None
+
+
+def verdict(text, returncode):
+    """Whether the self-test flagged the fault: BIST_FAIL high (the run stops as a flag passes 0.6 V)."""
+    failed = re.search(r"(?m)^fail_v\s*=\s*([-+.0-9eE]+)\s*$", text)
+    finished = re.search(r"(?m)^done_v\s*=\s*([-+.0-9eE]+)\s*$", text)
+    trouble = re.search(r"(?im)^.*(unable to open|mismatched|^error|timestep too small|simulation\(s\) aborted).*$", text)
+    if trouble:
+        raise FaultError(f"ngspice: {trouble[0].strip()}")
+    if returncode != 0 or not failed or not finished:
+        raise FaultError(f"the simulation gave no verdict (exit {returncode})")
+    flagged = float(failed[1]) > 0.5
+    if not flagged and float(finished[1]) < 0.5:
+        raise FaultError("the run ended with neither BIST_FAIL nor BIST_DONE")
+    return flagged
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    workers = int(os.environ.get("FAULT_WORKERS", "2"))
+    campaign = CAMPAIGN
+    if os.environ.get("FAULT_SET") == "all":
+        campaign = [(unit, kind) for kind in FIGURES for unit in EVERY_UNIT]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda fault: run_fault(folder, header, netlist, *fault), campaign))
+    for unit, kind, flagged in results:
+        print(f"{kind} on {unit}: {'flagged' if flagged else 'NOT flagged'}")
+    for kind, figure in FIGURES.items():
+        outcomes = [flagged for _, each, flagged in results if each == kind]
+        print(f"{figure} = {100.0 * sum(outcomes) / len(outcomes):g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FaultError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"bist_faults: {error}", file=sys.stderr)
+        sys.exit(1)

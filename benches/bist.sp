@@ -25,6 +25,6 @@ Rbist bist_source BIST_EN 50
 
 .control
 tran 100p 3.95u 0 1n
-wrdata bist.dat v(out) v(tclk) v(bist_en) v(bist_pass) v(bist_fail) v(xdut.xwindow.reference_a) v(xdut.xwindow.reference_b)
+wrdata bist.dat v(out) v(tclk) v(bist_en) v(bist_pass) v(bist_fail) v(xdut.xwindow.ref_a) v(xdut.xwindow.ref_b)
 .endc
 .end

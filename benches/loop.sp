@@ -167,7 +167,10 @@ while index <= 38
     alter vhb$branch dc = $&level
   end
 
-  set label = "code $&code step $&step"
+  set label = "step $&step"
+  if index <= 4
+    set label = "code $&code"
+  end
 
   * tian's probe: voltage injection, then current injection
   ac dec 20 1k 10g

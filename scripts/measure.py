@@ -23,6 +23,13 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
+def integer_codes(sweep, out, tolerance=1e-6):
+    """The points of a finer sweep that fall on integer codes."""
+    sweep, out = np.asarray(sweep, float), np.asarray(out, float)
+    keep = np.abs(sweep - np.round(sweep)) < tolerance
+    return np.round(sweep[keep]), out[keep]
+
+
 def linearity(codes, out):
     """DNL and INL (endpoint line) in LSB, and the full-scale swing, from OUT at every code in order."""
     codes, out = np.asarray(codes, float), np.asarray(out, float)
@@ -114,7 +121,6 @@ def bist(path, settle=0.5e-9):
         raise MeasureError(f"BIST_EN must rise exactly once, it rose {len(starts)} times")
     start = starts[0]
     edges = crossings(time, clock, threshold, True)
-    period = float(np.median(np.diff(edges)))
     edges = edges[edges > start][:STEPS]
     if len(edges) < STEPS:
         raise MeasureError(f"the run holds {len(edges)} test clocks after BIST_EN, not {STEPS}")
@@ -129,7 +135,10 @@ def bist(path, settle=0.5e-9):
     figures = {"margin_mv": min(margins) * 1e3}
     rises = crossings(time, passed, threshold, True)
     if len(rises):
-        figures["pass_clocks"] = (rises[0] - start) / period
+        # test clocks are counted as rising TCLK edges after BIST_EN's rise, up to BIST_PASS's
+        every = crossings(time, clock, threshold, True)
+        figures["pass_clocks"] = int(np.sum((every > start) & (every <= rises[0])))
+        figures["pass_delay_ns"] = (rises[0] - every[every <= rises[0]][-1]) * 1e9
     fails = crossings(time, failed, threshold, True)
     figures["fail_seen"] = int(len(fails) > 0)
     return lines, figures
@@ -140,8 +149,8 @@ def main(arguments):
         raise MeasureError("usage: measure.py linearity|step|bist FILE")
     kind, path = arguments[0], arguments[1]
     if kind == "linearity":
-        codes, (out,) = read_columns(path, 1)
-        figures = linearity(codes, out)
+        sweep, (out,) = read_columns(path, 1)
+        figures = linearity(*integer_codes(sweep, out))
     elif kind == "step":
         figures = step(path, tolerance=0.98e-3, hold=150e-9)
     elif kind == "bist":

@@ -47,6 +47,21 @@ def test_worst_dnl_in_both_orders(first, second):
     assert measure.linearity(codes, out)["worst_dnl_code"] == (50 if first < 0 else 200)
 
 
+def test_integer_codes_of_a_finer_sweep():
+    sweep = np.round(np.arange(0, 255.05, 0.1), 10)
+    out = np.where(np.abs(sweep - np.round(sweep)) < 1e-6, sweep * 1e-3, 5.0)
+    codes, values = measure.integer_codes(sweep, out)
+    assert np.array_equal(codes, np.arange(256)) and np.max(values) == pytest.approx(0.255)
+    assert measure.linearity(codes, values)["dnl_lsb"] < 1e-9
+
+
+def test_finer_sweep_missing_a_code_fails():
+    sweep = np.round(np.arange(0, 255.05, 0.1), 10)
+    keep = np.abs(sweep - 100) > 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(*measure.integer_codes(sweep[keep], sweep[keep] * 1e-3))
+
+
 def test_linearity_refuses_a_short_or_falling_sweep():
     with pytest.raises(measure.MeasureError):
         measure.linearity(np.arange(100), np.arange(100) * 1e-3)
@@ -130,9 +145,9 @@ def test_command_line_prints_figures(tmp_path, capsys):
 
 # self-test run
 
-def bist_run(levels, pass_at=3903e-9, enable_at=503e-9):
+def bist_run(levels, pass_at=3903e-9, enable_at=503e-9, end=3950e-9):
     """OUT at each step's level, changing 1 ns after each test clock edge, window 0.35 to 0.45 V."""
-    time = np.arange(0, 3950e-9, 0.5e-9)
+    time = np.arange(0, end, 0.5e-9)
     clock = np.where(((time - 2e-9) % 100e-9) < 50e-9, 1.2, 0.0)
     clock[time < 2e-9] = 0.0
     enable = np.where(time > enable_at, 1.2, 0.0)
@@ -157,7 +172,7 @@ def test_bist_counts_clocks_and_margin(tmp_path):
     levels = good_levels()
     levels[16] = 0.447
     lines, figures = run_bist(tmp_path, bist_run(levels))
-    assert figures["pass_clocks"] == pytest.approx(34.0, abs=0.01)
+    assert figures["pass_clocks"] == 34 and figures["pass_delay_ns"] == pytest.approx(1.0, abs=0.01)
     assert figures["margin_mv"] == pytest.approx(3.0, abs=0.01)
     assert len(lines) == 34 and "expected below" in lines[32] and "expected above" in lines[33]
 
@@ -182,6 +197,13 @@ def test_bist_samples_before_the_edge(tmp_path):
     levels[9] = 0.449
     _, figures = run_bist(tmp_path, bist_run(levels))
     assert figures["margin_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("pass_at, clocks", [(3803e-9, 33), (4003e-9, 35), (3902.5e-9, 34)])
+def test_bist_counts_a_verdict_one_clock_early_or_late(tmp_path, pass_at, clocks):
+    time, *vectors = bist_run(good_levels(), pass_at=pass_at, end=4100e-9)
+    vectors[0] = np.where(time > 3700e-9, 0.40, vectors[0])
+    assert measure.bist(write_columns(tmp_path / "bist.dat", time, *vectors))[1]["pass_clocks"] == clocks
 
 
 def test_bist_without_pass_fails(tmp_path):

@@ -161,7 +161,7 @@ XRFT F G VSS rppd w=2.5u l=193u b=0
 XITEN VDD VSS TEN TENN ladder_inverter
 XSFT VDD VSS TENN SUM G ladder_switch w=10u
 * about 0.3 of the summing-node capacitance
-XCF OUT SUM cap_cmim w=10u l=10u
+XCF OUT SUM cap_cmim w=10.5u l=10.5u
 
 * wire loads
 XWSUM SUM VSS cparasitic c=30f

@@ -15,3 +15,37 @@ Fix: every switch was halved to 10 um, with the horizontal switches scaled to th
 at their node voltage at tt. The scratch sweep then gave 0.021, 0.136 and 0.206 LSB at tt, ss_cold
 and ff_hot. The leg on-resistance at ss_cold is now about 1% of 2R, twice the ladder budget of the
 architecture. The two errors have opposite signs at the two extreme corners, so 9 to 10 um balances them.
+
+## DC sweep stalled at the window comparators
+
+The first linearity testbench stepped the code in whole codes. With the window comparators on OUT,
+every point of the sweep needed ngspice's gmin stepping, about 2 s a point, so one sweep took over
+8 minutes. The comparators alone swept cleanly, and the macro with OUT cut from the comparator inputs
+converged at once. The cause is the jump of OUT by up to 0.25 V between two points, which throws the
+high-gain comparators across their threshold during Newton iterations.
+
+Fix: each code bit now ramps over 0.4 of a code between integer codes, and the sweep moves in tenths of
+a code. Integer codes still see clean logic levels. The sweep takes about a minute, and the
+measurement keeps the integer codes only.
+
+## Op-amp second pole short of 1 GHz
+
+The op-amp budget asks for a second pole of at least 1 GHz. The folded first stage needed for 64 dB of
+gain and the input pair needed for 1 mV of offset put a cluster of poles at 1 to 2 GHz, and the
+second pole came out at 0.41 to 0.48 GHz at every corner. Doubling the output stage's gm only lifted it
+to 0.59 GHz. The nulling resistor was set to place its zero near the loop crossover instead, and the
+loop margin with the code-0 network is 62 to 75 deg over the corners in the op-amp testbench. The
+budget figure stays unmet; the phase margin row is judged on the loop itself.
+
+## Full-scale step slower than 25 ns (attempt 1 of 3)
+
+In the step testbench at tt the full-scale step settled in 25.9, 26.7 and 27.4 ns at -40, 27 and 85 C
+(Cf of 0.17 pF), against 25 ns. The falling step settles in about 20 ns. The rising step overshoots
+by 13 mV at 16 ns and decays slowly, and a tail of about 0.5 mV remains at 30 ns in both directions.
+The closed-loop pole Rf Cf is 3.4 ns, which alone needs 21 ns to reach 0.98 mV of 0.498 V.
+
+Attempt 1 scanned Cf in the macro. At 0.145 pF the step took 24.0, 24.7 and 33.7 ns at -40, 27
+and 85 C, and the loop margin at ff_hot fell to 62.4 deg. At 0.13 pF it took 22.7, 32.1 and 34.3 ns,
+with 60.3 deg at ff_hot. A smaller Cf speeds the falling step but rings the rising step longer when hot,
+so Cf stays at 0.17 pF. The cause left is the op-amp's large-signal recovery on the rising step and its
+second pole of 0.45 GHz, short of the 1 GHz budget. The row stays open.

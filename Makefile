@@ -1,7 +1,7 @@
 CONFIG := signoff/cosmatch.toml
 PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
-RUNS   := build/signoff/cosmatch
+RUNS   := build/signoff
 
 .PHONY: all rtl test check typical faults mc clean
 
@@ -21,9 +21,9 @@ check: test
 
 # the main job at typical: DC sweep, full-scale step and a self-test, with plots
 typical: rtl
-	$(SIM) linearity --corner tt
+	$(SIM) linearity --corner tt --samples 0
 	$(SIM) step --corner tt
-	$(SIM) bist --corner tt
+	$(SIM) bist --corner tt --samples 0
 	$(PYTHON) scripts/plots.py $(RUNS) doc/plots
 
 # every ladder unit, fault kind and corner, outside CI

@@ -14,14 +14,15 @@ import measure  # noqa: E402
 
 
 def newest(runs, bench, name):
-    found = sorted((Path(runs) / "spec" / bench).glob(f"*tt*/{name}"), key=lambda path: path.stat().st_mtime)
+    found = sorted(Path(runs).glob(f"cosmatch*/spec/{bench}/tt*/{name}"), key=lambda path: path.stat().st_mtime)
     if not found:
         raise measure.MeasureError(f"no {name} of bench {bench} at tt under {runs}")
     return found[-1]
 
 
 def linearity_plot(runs, folder):
-    codes, (out,) = measure.read_columns(newest(runs, "linearity", "linearity.dat"), 1)
+    sweep, (out,) = measure.read_columns(newest(runs, "linearity", "linearity.dat"), 1)
+    codes, out = measure.integer_codes(sweep, out)
     lsb = (out[-1] - out[0]) / 255
     dnl = np.diff(out) / lsb - 1
     inl = (out - out[0]) / lsb - codes

@@ -49,3 +49,17 @@ and 85 C, and the loop margin at ff_hot fell to 62.4 deg. At 0.13 pF it took 22.
 with 60.3 deg at ff_hot. A smaller Cf speeds the falling step but rings the rising step longer when hot,
 so Cf stays at 0.17 pF. The cause left is the op-amp's large-signal recovery on the rising step and its
 second pole of 0.45 GHz, short of the 1 GHz budget. The row stays open.
+
+## DNL from the summing node's error at typical
+
+The linearity testbench at tt (no mismatch) gave 0.124 LSB of DNL, against 0.022 LSB for the ladder alone
+with an ideal amplifier. The bit weights were 7.1, 3.5 and 1.7% light for bits 0, 1 and 2, and the DNL
+alternated in sign from code to code. A scratch run with TI tied to VCM gave the same figures, and one
+with a 60 dB behavioural amplifier gave 0.23 LSB. The cause is that SUM does not sit exactly at VCM:
+the op-amp's offset and its finite gain (68 to 70 dB, with OUT up to 0.5 V from its balance point) move
+SUM by a few tenths of a millivolt. A leg that moves from IOUT2 (VCM) to IOUT1 (SUM) then changes its
+current by that voltage over about 3R, about 7 nA for the LSB leg, 7% of its 98 nA.
+
+This is the mechanism of case C1 of the design review. No fix has been made yet: it needs either an op-amp
+offset of about 0.4 mV with more gain, or IOUT2 driven to SUM's own level. The DNL row is judged over
+mismatch, where the op-amp's random offset (0.81 mV, 1 sigma, from its own testbench) adds to it.

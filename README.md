@@ -41,6 +41,45 @@ turn and holding the op-amp output against a window that is a ratio of the same 
 
 RESULTS_TABLE
 
+## Operation
+
+In normal operation the ladder's top node is tied to VREFN (0 V) and each 2R leg is switched to the
+summing node SUM (bit high) or to VCM (bit low). Both ends of every leg sit at 0.25 V, so the ladder
+draws a constant 25 uA, and the op-amp returns the part that leaves SUM through Rf (one 2R unit):
+OUT = VCM + VCM (Rf/R) D/256. Every horizontal R is two 2R units in parallel, each with its own NMOS
+switch, and every conducting path is one unit plus one switch, so the gain and linearity rest on unit
+ratios. D_IN is registered on the rising edge of CLK and reaches the switch drivers 1 ns later in the
+simulation model of the logic.
+
+The self-test is started by raising BIST_EN, synchronous to TCLK, and holding it high. The reference
+switch opens, Rf gets a second unit in series, and a 6 uA test current is drawn from one ladder node
+at a time. The branch above the node is opened, so the current is split between the node's own leg and
+the rest of the ladder below it, and OUT = VCM + 4R I1, where I1 is the part drawn through SUM. Two
+comparators check OUT against a window cut from a tap string of the same rppd, which carries a replica
+of the test current, so every window is a resistor ratio. The 34 steps and their windows are those of
+the architecture. BIST_FAIL rises at the first failing step and stays high. The verdict (BIST_DONE,
+and BIST_PASS when no step failed) is registered at the 34th TCLK edge after BIST_EN's rise and holds
+until BIST_EN falls and rises again. A low BIST_EN aborts a run and returns the DAC to normal operation at
+once, and a new start clears every flag.
+
+| step | node | configuration | expected OUT - VCM |
+|---|---|---|---|
+| 1, 2 | N7 | whole ladder, leg 7 on SUM (1) or the rest on SUM (2) | 0.5 of 4R I_T, inside W5 |
+| 3 to 30 | N7 to N1, four each | branch above open, half a then half b of the branch below alone, patterns A and B | 0.6 (W6) and 0.4 (W4) |
+| 31, 32 | N0 | branch above open, leg 0 against the terminator | 0.5, inside W5 |
+| 33, 34 | N0 | leg 0 and terminator both on VCM, then both on SUM | below W5, then above W5 |
+
+## Departures from the architecture
+
+| item | architecture | built | reason |
+|---|---|---|---|
+| leg switch | Ron at most 0.5% of 2R at ss_cold | 10 um, about 1% | gate leakage of wider switches gave 0.35 LSB of DNL at ff_hot (see Design failures) |
+| op-amp second pole | at least 1 GHz | 0.41 to 0.48 GHz | the folded first stage needed for gain and offset; the nulling zero sits near crossover instead |
+| test current dump | switch to VCM | switch and a 10 kOhm rppd to VCM | TI then rests near a ladder node's voltage, so a step does not start with a 75 mV jump |
+| logic outputs in d_cosim | one output vector | two 19-bit words | ngspice's Icarus shim carries at most 32 bits a port |
+| WSEL = 3 | unused | selects W6 | the decoder's simplest form; the logic never sets it |
+| pass_clocks | TCLK periods | rising TCLK edges after BIST_EN's rise, up to BIST_PASS's rise | a launch delay of BIST_EN shorter than the macro's output delay would count 34.001 periods for a verdict at the 34th edge |
+
 ## Commands
 
 The project needs the sign-off command `signoff`, installed on the machine. Only a run whose last line

@@ -103,7 +103,10 @@ def bench_body():
             break
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
-    lines += [".control", "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", "tran 100p 3.65u 0 1n",
+    transient = re.search(r"(?m)^tran\s.*$", deck)
+    if not transient:
+        raise FaultError("the self-test bench has no tran line")
+    lines += [".control", "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", transient[0],
               "let last = length(time) - 1", "let fail_v = v(bist_fail)[last]", "let done_v = v(bist_done)[last]",
               "print fail_v done_v", ".endc", ".end"]
     return "\n".join(lines)

@@ -67,3 +67,12 @@ def test_verdict_refuses_an_undecided_run(text, code):
 def test_verdict_refuses_a_broken_simulation(message):
     with pytest.raises(bist_faults.FaultError):
         bist_faults.verdict(f"{message}\nfail_v = 1\ndone_v = 1\n", 0)
+
+
+def test_bench_body_stops_at_a_flag_and_keeps_the_bench_transient():
+    body = bist_faults.bench_body()
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "bist.sp").read_text()
+    transient = [line for line in deck.split("\n") if line.startswith("tran ")]
+    assert transient and transient[0] in body.split("\n")
+    assert "stop when v(bist_fail) > 0.6" in body and ".subckt cosmatch " in body.lower()
+    assert "$ROOT" not in body and "./cosmatch_logic.vvp" in body

@@ -19,12 +19,13 @@ Rreset reset_source RST_N 50
 Vdata data_source 0 {vdd}
 Rdata data_source DI 50
 
-* BIST_EN launched 1 ns after the test clock edge at 202 ns and held for the run
-Vbist bist_source 0 pwl(0 0 203n 0 203.1n {vdd})
+* BIST_EN launched 1 ns after the test clock edge at 502 ns, once the test mirror has settled from
+* power-up, and held for the run
+Vbist bist_source 0 pwl(0 0 503n 0 503.1n {vdd})
 Rbist bist_source BIST_EN 50
 
 .control
-tran 100p 3.65u 0 1n
+tran 100p 3.95u 0 1n
 wrdata bist.dat v(out) v(tclk) v(bist_en) v(bist_pass) v(bist_fail) v(xdut.xwindow.ref_a) v(xdut.xwindow.ref_b)
 .endc
 .end

@@ -70,8 +70,11 @@ run of this project that covers it.
        code-dependent noise gain (1 at code 0, 1.67 at code 1). A 2 mV offset gives 0.68 LSB of DNL
        at code 1.
      - blocks dnl
-     - Not fixed yet. See the README's open items.
-     - ``linearity`` with 10 samples at every corner.
+     - Not fixed yet. The case holds: at tt with no mismatch the DNL is 0.12 LSB against 0.02 LSB for
+       the ladder with an ideal amplifier, and it grows with the op-amp's offset (0.81 mV, 1 sigma)
+       over the mismatch samples. The fix needs a lower offset with more gain, or IOUT2 driven to the
+       level of SUM.
+     - ``linearity`` with 10 samples at every corner; the row stays open.
    * - C2
      - The step testbench times settling from CLK but the logic in d_cosim has no clock-to-output
        delay, so a slow routed path could eat the margin unseen.

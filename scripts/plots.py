@@ -13,15 +13,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 
+PREFERRED = ("tt", "tt_temp_27", "tt_sample_1")
+
+
 def newest(runs, bench, name):
+    """The run at tt without mismatch at 27 C where there is one, else the first sample, else the newest."""
     found = sorted(Path(runs).glob(f"cosmatch*/spec/{bench}/tt*/{name}"), key=lambda path: path.stat().st_mtime)
     if not found:
         raise measure.MeasureError(f"no {name} of bench {bench} at tt under {runs}")
-    return found[-1]
+    ranked = sorted(found, key=lambda path: PREFERRED.index(path.parent.name) if path.parent.name in PREFERRED else len(PREFERRED))
+    return ranked[0]
 
 
 def linearity_plot(runs, folder):
-    sweep, (out,) = measure.read_columns(newest(runs, "linearity", "linearity.dat"), 1)
+    path = newest(runs, "linearity", "linearity.dat")
+    sweep, (out,) = measure.read_columns(path, 1)
     codes, out = measure.integer_codes(sweep, out)
     lsb = (out[-1] - out[0]) / 255
     dnl = np.diff(out) / lsb - 1
@@ -34,13 +40,14 @@ def linearity_plot(runs, folder):
     axes[2].plot(codes, inl)
     axes[2].set_ylabel("INL (LSB)")
     axes[2].set_xlabel("code")
-    figure.suptitle("DC transfer at tt, schematic")
+    figure.suptitle(f"DC transfer, schematic, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "linearity_tt.png", dpi=80)
 
 
 def step_plot(runs, folder):
-    time, (out, clock, msb) = measure.read_columns(newest(runs, "step", "step.dat"), 3)
+    path = newest(runs, "step", "step.dat")
+    time, (out, clock, msb) = measure.read_columns(path, 3)
     edges = measure.update_edges(time, clock, msb, 0.5 * clock.max())
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5))
     for axis, edge in zip(axes, edges[:2]):
@@ -52,13 +59,14 @@ def step_plot(runs, folder):
         axis.set_ylim(-5, 5)
         axis.set_xlabel("time from CLK edge (ns)")
         axis.set_ylabel("OUT - final (mV)")
-    figure.suptitle("full-scale step up and down at tt, schematic")
+    figure.suptitle(f"full-scale step up and down, schematic, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "step_tt.png", dpi=80)
 
 
 def bist_plot(runs, folder):
-    time, (out, clock, enable, passed, failed, low, high) = measure.read_columns(newest(runs, "bist", "bist.dat"), 7)
+    path = newest(runs, "bist", "bist.dat")
+    time, (out, clock, enable, passed, failed, low, high) = measure.read_columns(path, 7)
     figure, axis = plt.subplots(figsize=(8, 3.5))
     axis.plot(time * 1e6, out, label="OUT")
     axis.plot(time * 1e6, low, label="lower threshold")
@@ -67,7 +75,7 @@ def bist_plot(runs, folder):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=7)
-    figure.suptitle("fault-free self-test at tt, schematic")
+    figure.suptitle(f"fault-free self-test, schematic, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "bist_tt.png", dpi=80)
 

@@ -39,7 +39,37 @@ turn and holding the op-amp output against a window that is a ratio of the same 
 | RST_N | input | asynchronous reset, active low |
 | BIST_PASS, BIST_DONE, BIST_FAIL | output | self-test verdict |
 
-RESULTS_TABLE
+## Results
+
+Every figure is from the schematic (no layout is drawn yet) and from one CI run of `signoff run
+signoff/cosmatch.toml` on commit c834ea2, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and
+capacitors wcs) and ff_hot (1.32 V, 85 C, bcs). Rows over mismatch use 10 fixed seeds at each corner.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| DNL, 10 samples (LSB) | at most 0.5 | 0.10 to 0.45 | 0.08 to 0.49 (8 samples) | 0.48 to 1.02 | open |
+| INL, endpoint line, 10 samples (LSB) | at most 1.0 | 0.09 to 0.66 | 0.13 to 0.91 (8 samples) | 0.71 to 1.60 | open |
+| full-scale swing, no mismatch (V) | 0.488 to 0.508 at tt, 0.473 to 0.523 | 0.4953 | 0.4981 | 0.4914 | met |
+| full-scale step settling, worst direction, -40/27/85 C (ns) | at most 25 | 25.9 / 26.7 / 27.4 | 30.8 / 31.8 / 32.7 | 21.5 / 22.1 / 29.4 | open |
+| loop phase margin, worst of codes and test steps, -40/27/85 C (deg) | at least 60 | 68.2 / 71.4 / 70.5 | 63.0 / 73.2 / 75.0 | 67.2 / 66.5 / 64.4 | met |
+| BIST pass, 10 samples (test clocks) | at most 34 | 34 | 34 | 34 | met |
+| BIST least margin of OUT to a threshold, 10 samples (mV) | none | 8.3 to 10.3 | 8.0 to 10.7 | 6.7 to 8.2 | |
+| supply current, worse of updating and self-test (mA) | at most 3 at tt | 1.46 | | | met |
+| opens flagged (%) | 100 | FAULTS_TT | FAULTS_SS | FAULTS_FF | FAULTS_STATE |
+
+Two ss_cold samples of the DC sweep (seeds 5 and 10) did not finish within the run's 30-minute limit,
+because ngspice fell back to gmin stepping at nearly every point; their DNL and INL are missing, and
+the two rows are open at ff_hot anyway. The DNL at tt without mismatch is 0.12 LSB (at code 224), the
+INL 0.16 LSB. The self-test logic draws no current in the simulation, since it runs in d_cosim.
+
+The CI run took CI_TIME of wall time on 8 cores, against an aim of 30 minutes.
+
+The plots below are from the same run: the DC sweep and the step at tt without mismatch (27 C), and the
+self-test at tt with the first mismatch sample. `make typical` draws them again from its own runs.
+
+![DC transfer](doc/plots/linearity_tt.png)
+![step](doc/plots/step_tt.png)
+![self-test](doc/plots/bist_tt.png)
 
 ## Operation
 

@@ -55,14 +55,17 @@ capacitors wcs) and ff_hot (1.32 V, 85 C, bcs). Rows over mismatch use 10 fixed 
 | BIST pass, 10 samples (test clocks) | at most 34 | 34 | 34 | 34 | met |
 | BIST least margin of OUT to a threshold, 10 samples (mV) | none | 8.3 to 10.3 | 8.0 to 10.7 | 6.7 to 8.2 | |
 | supply current, worse of updating and self-test (mA) | at most 3 at tt | 1.46 | | | met |
-| opens flagged (%) | 100 | FAULTS_TT | FAULTS_SS | FAULTS_FF | FAULTS_STATE |
+| opens flagged, six units (%) | 100 | 100 | 100 | 100 | met |
+| half values flagged, six units (%) | 100 | 100 | 100 | 100 | met |
+| 10% low flagged, two units (%), stretch | 100 | 0 | 0 | 50 | unmet, gates nothing |
 
 Two ss_cold samples of the DC sweep (seeds 5 and 10) did not finish within the run's 30-minute limit,
 because ngspice fell back to gmin stepping at nearly every point; their DNL and INL are missing, and
 the two rows are open at ff_hot anyway. The DNL at tt without mismatch is 0.12 LSB (at code 224), the
 INL 0.16 LSB. The self-test logic draws no current in the simulation, since it runs in d_cosim.
 
-The CI run took CI_TIME of wall time on 8 cores, against an aim of 30 minutes.
+The CI run took 2634 s (44 minutes) of wall time on 8 cores, against an aim of 30 minutes. The DC
+sweeps that fall back to gmin stepping at ss_cold, two of which time out, account for much of it.
 
 The plots below are from the same run: the DC sweep and the step at tt without mismatch (27 C), and the
 self-test at tt with the first mismatch sample. `make typical` draws them again from its own runs.

@@ -10,21 +10,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# units by the nets at their two ends
-UNITS = {
-    "leg 7": ("N7", "L7"),
-    "leg 4": ("N4", "L4"),
-    "leg 0": ("N0", "L0"),
-    "terminator": ("N0", "LT"),
-    "half a of branch 7-6": ("N7", "MA7"),
-    "half b of branch 1-0": ("N1", "MB1"),
-}
-CAMPAIGN = [(unit, kind) for kind in ("open", "half") for unit in UNITS] + [
-    ("leg 7", "ten"), ("half a of branch 7-6", "ten")]
-
-# every unit of the ladder, for the campaign outside CI (FAULT_SET=all)
+# every unit of the ladder by the nets at its two ends; FAULT_SET=all runs them all outside CI
 EVERY_UNIT = {f"leg {j}": (f"N{j}", f"L{j}") for j in range(8)} | {"terminator": ("N0", "LT")} | {
     f"half {half} of branch {j}-{j - 1}": (f"N{j}", f"M{half.upper()}{j}") for j in range(7, 0, -1) for half in "ab"}
+
+UNITS = ("leg 7", "leg 4", "leg 0", "terminator", "half a of branch 7-6", "half b of branch 1-0")
+CAMPAIGN = [(unit, kind) for kind in ("open", "half") for unit in UNITS] + [
+    ("leg 7", "ten"), ("half a of branch 7-6", "ten")]
 FIGURES = {"open": "open_flagged_pct", "half": "half_flagged_pct", "ten": "ten_flagged_pct"}
 
 

@@ -30,6 +30,12 @@ def integer_codes(sweep, out, tolerance=1e-6):
     return np.round(sweep[keep]), out[keep]
 
 
+def transfer_errors(out):
+    """DNL of each code step and INL of each code against the endpoint line, in LSB."""
+    lsb = (out[-1] - out[0]) / (len(out) - 1)
+    return np.diff(out) / lsb - 1, (out - out[0]) / lsb - np.arange(len(out))
+
+
 def linearity(codes, out):
     """DNL and INL (endpoint line) in LSB, and the full-scale swing, from OUT at every code in order."""
     codes, out = np.asarray(codes, float), np.asarray(out, float)
@@ -38,9 +44,7 @@ def linearity(codes, out):
     swing = out[-1] - out[0]
     if swing <= 0:
         raise MeasureError(f"full-scale swing {swing:g} V is not positive")
-    lsb = swing / 255
-    dnl = np.diff(out) / lsb - 1
-    inl = (out - out[0]) / lsb - np.arange(256)
+    dnl, inl = transfer_errors(out)
     return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl))), "fs_v": float(swing),
             "monotonic": int(np.all(np.diff(out) > 0)), "worst_dnl_code": int(np.argmax(np.abs(dnl)) + 1)}
 
@@ -120,8 +124,8 @@ def bist(path, settle=0.5e-9):
     if len(starts) != 1:
         raise MeasureError(f"BIST_EN must rise exactly once, it rose {len(starts)} times")
     start = starts[0]
-    edges = crossings(time, clock, threshold, True)
-    edges = edges[edges > start][:STEPS]
+    every = crossings(time, clock, threshold, True)
+    edges = every[every > start][:STEPS]
     if len(edges) < STEPS:
         raise MeasureError(f"the run holds {len(edges)} test clocks after BIST_EN, not {STEPS}")
     lines, margins = [], []
@@ -136,7 +140,6 @@ def bist(path, settle=0.5e-9):
     rises = crossings(time, passed, threshold, True)
     if len(rises):
         # test clocks are counted as rising TCLK edges after BIST_EN's rise, up to BIST_PASS's
-        every = crossings(time, clock, threshold, True)
         figures["pass_clocks"] = int(np.sum((every > start) & (every <= rises[0])))
         figures["pass_delay_ns"] = (rises[0] - every[every <= rises[0]][-1]) * 1e9
     fails = crossings(time, failed, threshold, True)

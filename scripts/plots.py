@@ -16,22 +16,24 @@ import measure  # noqa: E402
 PREFERRED = ("tt", "tt_temp_27", "tt_sample_1")
 
 
-def newest(runs, bench, name):
+def chosen_run(runs, bench, name):
     """The run at tt without mismatch at 27 C where there is one, else the first sample, else the newest."""
-    found = sorted(Path(runs).glob(f"cosmatch*/spec/{bench}/tt*/{name}"), key=lambda path: path.stat().st_mtime)
+    found = list(Path(runs).glob(f"cosmatch*/spec/{bench}/tt*/{name}"))
     if not found:
         raise measure.MeasureError(f"no {name} of bench {bench} at tt under {runs}")
-    ranked = sorted(found, key=lambda path: PREFERRED.index(path.parent.name) if path.parent.name in PREFERRED else len(PREFERRED))
-    return ranked[0]
+
+    def rank(path):
+        folder = path.parent.name
+        return PREFERRED.index(folder) if folder in PREFERRED else len(PREFERRED), -path.stat().st_mtime
+
+    return min(found, key=rank)
 
 
 def linearity_plot(runs, folder):
-    path = newest(runs, "linearity", "linearity.dat")
+    path = chosen_run(runs, "linearity", "linearity.dat")
     sweep, (out,) = measure.read_columns(path, 1)
     codes, out = measure.integer_codes(sweep, out)
-    lsb = (out[-1] - out[0]) / 255
-    dnl = np.diff(out) / lsb - 1
-    inl = (out - out[0]) / lsb - codes
+    dnl, inl = measure.transfer_errors(out)
     figure, axes = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
     axes[0].plot(codes, out, ".", markersize=2)
     axes[0].set_ylabel("OUT (V)")
@@ -46,7 +48,7 @@ def linearity_plot(runs, folder):
 
 
 def step_plot(runs, folder):
-    path = newest(runs, "step", "step.dat")
+    path = chosen_run(runs, "step", "step.dat")
     time, (out, clock, msb) = measure.read_columns(path, 3)
     edges = measure.update_edges(time, clock, msb, 0.5 * clock.max())
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5))
@@ -65,7 +67,7 @@ def step_plot(runs, folder):
 
 
 def bist_plot(runs, folder):
-    path = newest(runs, "bist", "bist.dat")
+    path = chosen_run(runs, "bist", "bist.dat")
     time, (out, clock, enable, passed, failed, low, high) = measure.read_columns(path, 7)
     figure, axis = plt.subplots(figsize=(8, 3.5))
     axis.plot(time * 1e6, out, label="OUT")

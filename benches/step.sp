@@ -20,12 +20,13 @@ Rreset reset_source RST_N 50
 Vbist bist_source 0 0
 Rbist bist_source BIST_EN 50
 
-* code 0 to 255 registered at the edge at 130 ns, back to 0 at 380 ns
-Vdata data_source 0 pwl(0 0 115n 0 115.1n {vdd} 365n {vdd} 365.1n 0)
+* code 0 to 255 registered at the edge at 67.5 ns, back to 0 at 255 ns
+Vdata data_source 0 pwl(0 0 52n 0 52.1n {vdd} 240n {vdd} 240.1n 0)
 Rdata data_source DI 50
 
 .control
-tran 10p 580n 0 20p
-wrdata step.dat v(out) v(clk) v(d7)
+tran 10p 420n 0 50p
+let sum_error = v(xdut.sum) - v(vcm)
+wrdata step.dat v(out) v(clk) v(d7) sum_error
 .endc
 .end

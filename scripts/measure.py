@@ -49,6 +49,21 @@ def linearity(codes, out):
             "monotonic": int(np.all(np.diff(out) > 0)), "worst_dnl_code": int(np.argmax(np.abs(dnl)) + 1)}
 
 
+FALLBACKS = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "Starting source stepping",
+             "Transient op started")
+
+
+def solver_fallbacks(path):
+    """How often ngspice left plain Newton iteration for gmin or source stepping or a transient operating point."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if "Simulation executed" not in text and "No. of Data Rows" not in text:
+        raise MeasureError(f"{path}: not an ngspice log of a finished run")
+    return sum(text.count(note) for note in FALLBACKS)
+
+
 def crossings(time, signal, level, rising=True):
     """Times at which the signal crosses the level in one direction, linearly interpolated."""
     signal = np.asarray(signal, float)
@@ -91,16 +106,21 @@ def update_edges(time, clock, data, threshold):
 
 
 def step(path, tolerance, hold):
-    """Settling of the full-scale steps in a wrdata file of OUT, CLK and the registered MSB, each from its clock edge."""
-    time, (out, clock, msb) = read_columns(path, 3)
+    """Settling of the full-scale steps in a wrdata file of OUT, CLK, the registered MSB and SUM less VCM, each from its
+    clock edge, and the largest excursion of SUM from VCM after an edge."""
+    time, (out, clock, msb, sum_error) = read_columns(path, 4)
     threshold = 0.5 * (np.max(clock) + np.min(clock))
     edges = update_edges(time, clock, msb, threshold)
     if len(edges) < 2:
         raise MeasureError(f"expected a rising and a falling step, found {len(edges)} data changes")
     rising = np.interp(edges[0] + hold, time, out) > np.interp(edges[0], time, out)
     times = [settling_time(time, out, edge, edge + hold, tolerance) for edge in edges]
+    after = np.zeros_like(time, dtype=bool)
+    for edge in edges:
+        after |= (time >= edge) & (time <= edge + hold)
     return {"t_settle_ns": max(times) * 1e9, "t_rise_ns": times[0] * 1e9 if rising else times[1] * 1e9,
-            "t_fall_ns": times[1] * 1e9 if rising else times[0] * 1e9}
+            "t_fall_ns": times[1] * 1e9 if rising else times[0] * 1e9,
+            "sum_excursion_mv": float(np.max(np.abs(sum_error[after]))) * 1e3}
 
 
 STEPS = 34
@@ -149,11 +169,15 @@ def bist(path, settle=0.5e-9):
 
 def main(arguments):
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py linearity|step|bist FILE")
+        raise MeasureError("usage: measure.py linearity|step|bist FILE [LOG]")
     kind, path = arguments[0], arguments[1]
     if kind == "linearity":
-        sweep, (out,) = read_columns(path, 1)
-        figures = linearity(*integer_codes(sweep, out))
+        sweep, (out, sum_error) = read_columns(path, 2)
+        codes, out = integer_codes(sweep, out)
+        figures = linearity(codes, out)
+        figures["sum_error_mv"] = float(np.max(np.abs(sum_error))) * 1e3
+        if len(arguments) > 2:
+            figures["solver_fallbacks"] = solver_fallbacks(arguments[2])
     elif kind == "step":
         figures = step(path, tolerance=0.98e-3, hold=150e-9)
     elif kind == "bist":

@@ -31,7 +31,7 @@ def chosen_run(runs, bench, name):
 
 def linearity_plot(runs, folder):
     path = chosen_run(runs, "linearity", "linearity.dat")
-    sweep, (out,) = measure.read_columns(path, 1)
+    sweep, (out, _) = measure.read_columns(path, 2)
     codes, out = measure.integer_codes(sweep, out)
     dnl, inl = measure.transfer_errors(out)
     figure, axes = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
@@ -49,7 +49,7 @@ def linearity_plot(runs, folder):
 
 def step_plot(runs, folder):
     path = chosen_run(runs, "step", "step.dat")
-    time, (out, clock, msb) = measure.read_columns(path, 3)
+    time, (out, clock, msb, _) = measure.read_columns(path, 4)
     edges = measure.update_edges(time, clock, msb, 0.5 * clock.max())
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5))
     for axis, edge in zip(axes, edges[:2]):

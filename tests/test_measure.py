@@ -90,7 +90,15 @@ def exponential_step(rise_tau, fall_tau, delay=1e-9):
     level = 0.748 - 0.498 * np.exp(-(down - up) / rise_tau)
     falling = time >= down + delay
     out[falling] = 0.25 + (level - 0.25) * np.exp(-(time[falling] - down - delay) / fall_tau)
-    return time, out, clock, msb
+    return time, out, clock, msb, kicks(time, [(up + delay, 20e-3), (down + delay, -35e-3)])
+
+
+def kicks(time, events, tau=1e-9):
+    """SUM less VCM: a decaying kick of the given height after each event."""
+    error = np.zeros_like(time)
+    for start, height in events:
+        error += np.where(time >= start, height * np.exp(-(time - start) / tau), 0)
+    return error
 
 
 def expected_settle(tau, delay=1e-9, swing=0.498):
@@ -99,11 +107,20 @@ def expected_settle(tau, delay=1e-9, swing=0.498):
 
 @pytest.mark.parametrize("rise_tau, fall_tau", [(3e-9, 2e-9), (2e-9, 3e-9)])
 def test_step_takes_the_slower_direction(tmp_path, rise_tau, fall_tau):
-    time, out, clock, msb = exponential_step(rise_tau, fall_tau)
-    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb), 0.98e-3, 150e-9)
+    time, out, clock, msb, sum_error = exponential_step(rise_tau, fall_tau)
+    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb, sum_error), 0.98e-3, 150e-9)
     assert figures["t_settle_ns"] == pytest.approx(expected_settle(max(rise_tau, fall_tau)) * 1e9, rel=0.01)
     assert figures["t_rise_ns"] == pytest.approx(expected_settle(rise_tau) * 1e9, rel=0.01)
     assert figures["t_fall_ns"] == pytest.approx(expected_settle(fall_tau) * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(20e-3, -35e-3), (-35e-3, 20e-3)])
+def test_sum_excursion_is_the_larger_kick_in_both_orders(tmp_path, first, second):
+    time, out, clock, msb, _ = exponential_step(2e-9, 2e-9)
+    edges = measure.update_edges(time, clock, msb, 0.6)
+    sum_error = kicks(time, [(edges[0] + 1e-9, first), (edges[1] + 1e-9, second)])
+    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb, sum_error), 0.98e-3, 150e-9)
+    assert figures["sum_excursion_mv"] == pytest.approx(35, rel=0.01)
 
 
 def test_settling_counts_from_the_clock_edge_not_the_data():
@@ -138,9 +155,31 @@ def test_wrong_column_count_fails(tmp_path):
 
 def test_command_line_prints_figures(tmp_path, capsys):
     codes = np.arange(256.0)
-    measure.main(["linearity", str(write_columns(tmp_path / "lin.dat", codes, 0.25 + codes * 1.953e-3))])
+    sum_error = np.where(codes == 200, -0.3e-3, 0.1e-3)
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                   "Note: Starting source stepping\nNote: Simulation executed from .control section\n")
+    measure.main(["linearity", str(write_columns(tmp_path / "lin.dat", codes, 0.25 + codes * 1.953e-3, sum_error)),
+                  str(log)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["dnl_lsb"]) < 1e-9 and float(figures["fs_v"]) == pytest.approx(0.498015)
+    assert float(figures["sum_error_mv"]) == pytest.approx(0.3)
+    assert int(figures["solver_fallbacks"]) == 2
+
+
+def test_clean_log_has_no_fallbacks(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 256\nNote: Simulation executed from .control section\n")
+    assert measure.solver_fallbacks(log) == 0
+
+
+def test_unfinished_or_missing_log_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(measure.MeasureError):
+        measure.solver_fallbacks(log)
+    with pytest.raises(measure.MeasureError):
+        measure.solver_fallbacks(tmp_path / "absent.log")
 
 
 # self-test run

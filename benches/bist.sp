@@ -24,8 +24,12 @@ Rdata data_source DI 50
 Vbist bist_source 0 pwl(0 0 503n 0 503.1n {vdd})
 Rbist bist_source BIST_EN 50
 
+* a self-test is judged to a millivolt, so a tolerance ten times looser than the DC sweep's serves and
+* halves the run
+.option reltol=1e-3
+
 .control
-tran 100p 3.95u 0 1n
+tran 100p 3.95u 0 5n
 wrdata bist.dat v(out) v(tclk) v(bist_en) v(bist_pass) v(bist_fail) v(xdut.xwindow.ref_a) v(xdut.xwindow.ref_b)
 .endc
 .end

@@ -63,3 +63,20 @@ current by that voltage over about 3R, about 7 nA for the LSB leg, 7% of its 98 
 This is the mechanism of case C1 of the design review. No fix has been made yet: it needs either an op-amp
 offset of about 0.4 mV with more gain, or IOUT2 driven to SUM's own level. The DNL row is judged over
 mismatch, where the op-amp's random offset (0.81 mV, 1 sigma, from its own testbench) adds to it.
+
+## DC sweep stalled on two ss_cold samples
+
+In the first sign-off run, samples 5 and 10 of the DC sweep at ss_cold did not finish in 30 minutes.
+Codes 32 to 64 of sample 5, swept alone in tenths of a code, fell back to gmin stepping 20 times and
+took 125 s, against 3 fallbacks and 33 s for sample 1 and about 60 s for the whole sweep at tt. A
+sweep five times finer gave the same 20 fallbacks, and so did one with the window comparators' input
+tied to a fixed level, so neither the code steps nor the comparators were the cause. With the first
+op-amp replaced by an ideal amplifier in a scratch copy of the same deck, the segment took 8 s with
+no fallback after the first operating point. ngspice also reported a singular matrix at the first
+op-amp's Miller node during the failed solves. Whole-code steps (no ramps) were tried too and were far
+worse, because every driver chain then jumps a rail within one point: a tt sweep did not finish in
+10 minutes, and raising the iteration limit (itl2 = 300) only doubled the time of the segment.
+
+Fix: the first op-amp was replaced (see the op-amp entries). The sweep keeps its ramps in tenths of a
+code, now written once in an include, and the post-processing counts every fallback to gmin or source
+stepping or to a transient operating point in the run's log and prints it beside DNL and INL.

@@ -1,9 +1,10 @@
 CONFIG := signoff/cosmatch.toml
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SIM     = signoff sim $(CONFIG)
 RUNS   := build/signoff
 
-.PHONY: all rtl test check typical faults mc clean
+.PHONY: all rtl test check typical faults mc layout crossings clean
 
 all: rtl
 
@@ -13,24 +14,47 @@ rtl:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off, as CI runs it
-check: test
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# the whole sign-off, as CI runs it: every configuration in signoff/, each run even when one before it fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+check: test layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the main job at typical: DC sweep, full-scale step and a self-test, with plots
 typical: rtl
-	$(SIM) linearity --corner tt --samples 0
-	$(SIM) step --corner tt
-	$(SIM) bist --corner tt --samples 0
+	rm -f build/typical/*.log
+	scripts/sim_bench.sh build/typical/linearity.log linearity --corner tt --samples 0
+	scripts/sim_bench.sh build/typical/step.log step --corner tt
+	scripts/sim_bench.sh build/typical/bist.log bist --corner tt --samples 0
 	$(PYTHON) scripts/plots.py $(RUNS) doc/plots
+	@echo "rows missed at tt:"; grep -h "^row .*, missed" build/typical/*.log || echo "none"
 
 # every ladder unit, fault kind and corner, outside CI
 faults: rtl
 	for corner in tt ss_cold ff_hot; do \
-	  FAULT_SET=all $(SIM) bist_faults --corner $$corner | tee build/faults_$$corner.log || exit 1; \
+	  FAULT_SET=all scripts/sim_bench.sh build/faults/$$corner.log bist_faults --corner $$corner \
+	    --out build/faults/$$corner || exit 1; \
 	done
+	grep -h "flagged\|^row" build/faults/*.log
+
+# the DC sweep over 100 mismatch samples at tt and at the worst corner, outside CI
+MC_CORNER ?= ff_hot
+mc: rtl
+	for corner in tt $(MC_CORNER); do \
+	  scripts/sim_bench.sh build/mc/$$corner.log linearity --corner $$corner --samples 100 --out build/mc/$$corner || exit 1; \
+	done
+	cat build/mc/tt/spec/values.csv build/mc/$(MC_CORNER)/spec/values.csv | grep -v "^row," | \
+	  sed '1i row,where,value,unit,netlist' > build/mc/values.csv
+	$(PYTHON) scripts/mc_summary.py build/mc/values.csv dnl inl | tee build/mc/summary.md
+
+# the drawn ladder, read by signoff run signoff/r2r_ladder.toml
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/layout/r2r_ladder.gds -r layout/r2r_ladder.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	signoff run crossings/cosmatch_crossings.toml
 
 clean:
 	$(MAKE) -C rtl clean

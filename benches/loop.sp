@@ -94,8 +94,8 @@ let supply = v(supply)
 setplot new
 set book = $curplot
 let high = op1.supply
-let worst = 1000
 let index = 1
+set wr_singlescale
 
 * configurations 1 to 4 are codes 0, 1, 128 and 255 in normal operation, 5 to 38 the test steps
 while index <= 38
@@ -172,6 +172,10 @@ while index <= 38
     set label = "code $&code"
   end
 
+  set number = "$&index"
+  set name = loop_{$number}.dat
+  echo "configuration $number is $label"
+
   * tian's probe: voltage injection, then current injection
   ac dec 20 1k 10g
   set first = $curplot
@@ -181,21 +185,12 @@ while index <= 38
   set second = $curplot
   alter vprobe ac = 1
   alter iprobe ac = 0
-  let gain = -1/(1-1/(2*({$first}.i(vprobe)*v(sum)-{$first}.v(sum)*i(vprobe))+{$first}.v(sum)+i(vprobe)))
-  let magnitude = abs(gain)
-  let phase = 180 / pi * cph(gain)
-  meas ac crossover when magnitude = 1 fall = 1
-  meas ac lag find phase when magnitude = 1 fall = 1
-  let margin = 180 + lag
-  set margin = "$&margin"
-  echo "$label: crossover $&crossover Hz, margin $margin deg"
+
+  * both injections, for the margin post
+  wrdata $name {$first}.v(sum) {$first}.i(vprobe) v(sum) i(vprobe)
   setplot $book
   destroy $first $second
-  if $margin < worst
-    let worst = $margin
-  end
   let index = index + 1
 end
-echo pm_deg = $&worst
 .endc
 .end

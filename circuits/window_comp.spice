@@ -5,20 +5,34 @@
 XMbias IB IB VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u
 
 * tap string
-* thirteen equal 8 kOhm units (0.4 of the ladder 2R unit, same 2.5 um width), head share 0.35%
-XRunit1 VCM string1 VSS rppd w=2.5u l=77.04u b=0
-XRunit2 string1 string2 VSS rppd w=2.5u l=77.04u b=0
-XRunit3 string1 string2 VSS rppd w=2.5u l=77.04u b=0
-XRunit4 string2 tap14 VSS rppd w=2.5u l=77.04u b=0
-XRunit5 string2 tap14 VSS rppd w=2.5u l=77.04u b=0
-XRunit6 string2 tap14 VSS rppd w=2.5u l=77.04u b=0
-XRunit7 string2 tap14 VSS rppd w=2.5u l=77.04u b=0
-XRunit8 tap14 tap18 VSS rppd w=2.5u l=77.04u b=0
-XRunit9 tap14 tap18 VSS rppd w=2.5u l=77.04u b=0
-XRunit10 tap18 tap22 VSS rppd w=2.5u l=77.04u b=0
-XRunit11 tap18 tap22 VSS rppd w=2.5u l=77.04u b=0
-XRunit12 tap22 TR VSS rppd w=2.5u l=77.04u b=0
-XRunit13 tap22 TR VSS rppd w=2.5u l=77.04u b=0
+* 26 equal 1.6 kOhm units (0.08 of the ladder 2R unit, same 2.5 um width), so every tap is a unit ratio
+* taps at 0.35, 0.43, 0.45, 0.55, 0.57 and 0.65 (TR) of 4R I_T above VCM
+XRunit1 VCM string1 VSS rppd w=2.5u l=15.19u b=0
+XRunit2 string1 string2 VSS rppd w=2.5u l=15.19u b=0
+XRunit3 string2 string3 VSS rppd w=2.5u l=15.19u b=0
+XRunit4 string3 string4 VSS rppd w=2.5u l=15.19u b=0
+XRunit5 string4 string5 VSS rppd w=2.5u l=15.19u b=0
+XRunit6 string5 string6 VSS rppd w=2.5u l=15.19u b=0
+XRunit7 string6 string7 VSS rppd w=2.5u l=15.19u b=0
+XRunit8 string7 string8 VSS rppd w=2.5u l=15.19u b=0
+XRunit9 string8 string9 VSS rppd w=2.5u l=15.19u b=0
+XRunit10 string8 string9 VSS rppd w=2.5u l=15.19u b=0
+XRunit11 string9 tap35 VSS rppd w=2.5u l=15.19u b=0
+XRunit12 string9 tap35 VSS rppd w=2.5u l=15.19u b=0
+XRunit13 string9 tap35 VSS rppd w=2.5u l=15.19u b=0
+XRunit14 string9 tap35 VSS rppd w=2.5u l=15.19u b=0
+XRunit15 tap35 string10 VSS rppd w=2.5u l=15.19u b=0
+XRunit16 string10 tap43 VSS rppd w=2.5u l=15.19u b=0
+XRunit17 tap43 tap45 VSS rppd w=2.5u l=15.19u b=0
+XRunit18 tap43 tap45 VSS rppd w=2.5u l=15.19u b=0
+XRunit19 tap45 string11 VSS rppd w=2.5u l=15.19u b=0
+XRunit20 string11 string12 VSS rppd w=2.5u l=15.19u b=0
+XRunit21 string12 tap55 VSS rppd w=2.5u l=15.19u b=0
+XRunit22 string12 tap55 VSS rppd w=2.5u l=15.19u b=0
+XRunit23 tap55 tap57 VSS rppd w=2.5u l=15.19u b=0
+XRunit24 tap55 tap57 VSS rppd w=2.5u l=15.19u b=0
+XRunit25 tap57 string13 VSS rppd w=2.5u l=15.19u b=0
+XRunit26 string13 TR VSS rppd w=2.5u l=15.19u b=0
 
 * window decoder, minimum logic
 XMwsel0n wsel0_b WSEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -38,11 +52,11 @@ XMsel5p0 sel5 wsel0_b sel5_mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 
 * tap select, nmos only since every tap stays below 0.43 V
 * 2 um settles a reference through the string in about a nanosecond
-XMselA4 tap14 sel4 ref_a VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMselA5 tap18 sel5 ref_a VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMselA6 tap22 sel6 ref_a VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMselB4 tap18 sel4 ref_b VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMselB5 tap22 sel5 ref_b VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMselA4 tap35 sel4 ref_a VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMselA5 tap43 sel5 ref_a VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMselA6 tap55 sel6 ref_a VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMselB4 tap45 sel4 ref_b VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMselB5 tap57 sel5 ref_b VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMselB6 TR sel6 ref_b VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator A, preamplifier

@@ -80,3 +80,49 @@ worse, because every driver chain then jumps a rail within one point: a tt sweep
 Fix: the first op-amp was replaced (see the op-amp entries). The sweep keeps its ramps in tenths of a
 code, now written once in an include, and the post-processing counts every fallback to gmin or source
 stepping or to a transient operating point in the run's log and prints it beside DNL and INL.
+
+## Booster offset of the folded test-mirror booster
+
+The first folded booster showed 0.4 to 1.3 mV of systematic offset, because short PMOS mirror loads and
+cascodes of 2 um moved its fold nodes apart by up to 15 mV as VDD changed. Fix: cascoded PMOS loads,
+4 um cascodes, long fold sinks, and a cascode bias that holds the fold nodes 20 mV below the sink gates.
+The worst systematic offset is now 0.74 mV (ff, 1.32 V, 85 C, TI near VCM) and the random part 0.58 mV
+(1 sigma over 10 samples at tt), against the budget of 0.5 mV. It stays open.
+
+## Main cascode of the test mirror in triode
+
+A strong-inversion main cascode (W/L of 2 to 3) raised the booster's output but fell into triode at TI
+of 0.18 V, and the test current's error 100 ns after a step on TI rose from 0.24% to 0.77%. Fix: the
+weak-inversion cascode (20 by 4 um) stays, and the booster's fold nodes were lowered instead.
+
+## Booster phase margin with a plain capacitor
+
+The first compensation of the folded booster, a plain 1.35 pF, gave 53 to 60 deg at tt, because the load
+mirror's pole sat at 4 to 8 MHz. Twice the capacitor gave about 70 deg but settled slowly. Fix: 1.63 pF
+in series with 15 kOhm, a zero near 6 MHz, which gives 69 to 81 deg over the corners and temperatures.
+
+## Self-test failed after the booster redesign
+
+The fault-free self-test failed at tt (BIST_PASS never rose). In the operating point at time 0 the
+logic's outputs are still low, so DUMP and every INJ are off and TI has no path, and the new booster
+drove its output to 1.17 V. It needed over 1 us to recover, and step 1 read 165 mV against 122 mV.
+Fix: a diode clamps the booster's output to VCM, which limits it to about 0.65 V.
+
+## Loop and comparator decks
+
+The first loop deck that wrote its data read `$&index` after `ac` had changed the current plot, so the
+run voided. Fix: the file name is formed before the two ac runs. In the comparator deck, `<` and `>`
+inside `let` were taken as file redirections and a validity check passed silently. Fix: `lt`, `gt` and
+`ge`. A settled comparator output of -0.5 nV failed the check "at or above 0 V" at one crossing. Fix:
+the sentinel is -1 V and the check is above -0.5 V.
+
+## Window comparator B offset (attempts 1 to 3 of 3)
+
+Over the 10 fixed samples, comparator B's offset has a sigma of 1.62 mV at tt and 1.76 mV at ff_hot,
+against 1.5 mV; over 40 samples at tt the sigma is 1.21 mV (A) and 1.48 mV (B). The input pair of
+9.6 um2 gives about 1.0 mV from threshold and 0.37 mV from length mismatch, and the 0.15 pF input
+budget is used (142 fF). Attempts in a scratch copy: a second stage of 16 times the area gave 0.94 and
+1.20 mV but 90 ns of delay; 4 times the area at twice the current, 1.02 and 1.37 mV at 48 ns; 2.25 times
+the area at 1.5 times the current, 1.09 and 1.45 mV at 36.6 ns; a 40 kOhm preamplifier into an NMOS
+second stage, 1.40 and 1.06 mV at 42 ns over 40 samples. None meets both the offset and the 40 ns
+delay, so the comparator is left as it was and the row stays open.

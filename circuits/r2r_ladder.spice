@@ -6,11 +6,12 @@ XMN OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 .ends ladder_inverter
 
 * inverting driver and its nmos switch, on while IN is low
-.subckt ladder_switch VDD VSS IN D S w=10u
+.subckt ladder_switch VDD VSS IN D S w=8.5u
 * strong pull-up, weak pull-down: a gate rises faster than its partner falls, so legs make before they break
 XMP G IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN G IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 10u: ron about 1% of 2R at ss_cold; wider switches leak more gate current into the nodes at ff_hot
+* at 8.5u gate leakage into SUM and the nodes makes the msb about 0.18 LSB heavy at ff_hot,
+* and the horizontal ron, which tracks the legs' less well at ss_cold, makes it as much light there
 * drain side with less diffusion faces the bus
 XMS D G S VSS sg13_lv_nmos w={w} l=0.13u ng=4 as={w*0.265u} ad={w*0.19u} ps={1.5*w+2.12u} pd={w+0.76u}
 .ends ladder_switch
@@ -31,100 +32,100 @@ XMS D G S VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XIDN7 VDD VSS D7 DN7 ladder_inverter
 XIDP7 VDD VSS DN7 DP7 ladder_inverter
 XRL7 N7 L7 VSS rppd w=2.5u l=193u b=0
-XSL7A VDD VSS DN7 SUM L7 ladder_switch w=10u
-XSL7B VDD VSS DP7 VCM L7 ladder_switch w=10u
+XSL7A VDD VSS DN7 SUM L7 ladder_switch w=8.5u
+XSL7B VDD VSS DP7 VCM L7 ladder_switch w=8.5u
 
 XIDN6 VDD VSS D6 DN6 ladder_inverter
 XIDP6 VDD VSS DN6 DP6 ladder_inverter
 XRL6 N6 L6 VSS rppd w=2.5u l=193u b=0
-XSL6A VDD VSS DN6 SUM L6 ladder_switch w=10u
-XSL6B VDD VSS DP6 VCM L6 ladder_switch w=10u
+XSL6A VDD VSS DN6 SUM L6 ladder_switch w=8.5u
+XSL6B VDD VSS DP6 VCM L6 ladder_switch w=8.5u
 
 XIDN5 VDD VSS D5 DN5 ladder_inverter
 XIDP5 VDD VSS DN5 DP5 ladder_inverter
 XRL5 N5 L5 VSS rppd w=2.5u l=193u b=0
-XSL5A VDD VSS DN5 SUM L5 ladder_switch w=10u
-XSL5B VDD VSS DP5 VCM L5 ladder_switch w=10u
+XSL5A VDD VSS DN5 SUM L5 ladder_switch w=8.5u
+XSL5B VDD VSS DP5 VCM L5 ladder_switch w=8.5u
 
 XIDN4 VDD VSS D4 DN4 ladder_inverter
 XIDP4 VDD VSS DN4 DP4 ladder_inverter
 XRL4 N4 L4 VSS rppd w=2.5u l=193u b=0
-XSL4A VDD VSS DN4 SUM L4 ladder_switch w=10u
-XSL4B VDD VSS DP4 VCM L4 ladder_switch w=10u
+XSL4A VDD VSS DN4 SUM L4 ladder_switch w=8.5u
+XSL4B VDD VSS DP4 VCM L4 ladder_switch w=8.5u
 
 XIDN3 VDD VSS D3 DN3 ladder_inverter
 XIDP3 VDD VSS DN3 DP3 ladder_inverter
 XRL3 N3 L3 VSS rppd w=2.5u l=193u b=0
-XSL3A VDD VSS DN3 SUM L3 ladder_switch w=10u
-XSL3B VDD VSS DP3 VCM L3 ladder_switch w=10u
+XSL3A VDD VSS DN3 SUM L3 ladder_switch w=8.5u
+XSL3B VDD VSS DP3 VCM L3 ladder_switch w=8.5u
 
 XIDN2 VDD VSS D2 DN2 ladder_inverter
 XIDP2 VDD VSS DN2 DP2 ladder_inverter
 XRL2 N2 L2 VSS rppd w=2.5u l=193u b=0
-XSL2A VDD VSS DN2 SUM L2 ladder_switch w=10u
-XSL2B VDD VSS DP2 VCM L2 ladder_switch w=10u
+XSL2A VDD VSS DN2 SUM L2 ladder_switch w=8.5u
+XSL2B VDD VSS DP2 VCM L2 ladder_switch w=8.5u
 
 XIDN1 VDD VSS D1 DN1 ladder_inverter
 XIDP1 VDD VSS DN1 DP1 ladder_inverter
 XRL1 N1 L1 VSS rppd w=2.5u l=193u b=0
-XSL1A VDD VSS DN1 SUM L1 ladder_switch w=10u
-XSL1B VDD VSS DP1 VCM L1 ladder_switch w=10u
+XSL1A VDD VSS DN1 SUM L1 ladder_switch w=8.5u
+XSL1B VDD VSS DP1 VCM L1 ladder_switch w=8.5u
 
 XIDN0 VDD VSS D0 DN0 ladder_inverter
 XIDP0 VDD VSS DN0 DP0 ladder_inverter
 XRL0 N0 L0 VSS rppd w=2.5u l=193u b=0
-XSL0A VDD VSS DN0 SUM L0 ladder_switch w=10u
-XSL0B VDD VSS DP0 VCM L0 ladder_switch w=10u
+XSL0A VDD VSS DN0 SUM L0 ladder_switch w=8.5u
+XSL0B VDD VSS DP0 VCM L0 ladder_switch w=8.5u
 
 * horizontal halves, switch at the upper node, sized to the leg ron at the node voltage at tt
 XIHA7 VDD VSS HA7 HAN7 ladder_inverter
 XRHA7 N7 MA7 VSS rppd w=2.5u l=193u b=0
-XSHA7 VDD VSS HAN7 N6 MA7 ladder_switch w=7.54u
+XSHA7 VDD VSS HAN7 N6 MA7 ladder_switch w=6.40u
 XIHB7 VDD VSS HB7 HBN7 ladder_inverter
 XRHB7 N7 MB7 VSS rppd w=2.5u l=193u b=0
-XSHB7 VDD VSS HBN7 N6 MB7 ladder_switch w=7.54u
+XSHB7 VDD VSS HBN7 N6 MB7 ladder_switch w=6.40u
 
 XIHA6 VDD VSS HA6 HAN6 ladder_inverter
 XRHA6 N6 MA6 VSS rppd w=2.5u l=193u b=0
-XSHA6 VDD VSS HAN6 N5 MA6 ladder_switch w=8.57u
+XSHA6 VDD VSS HAN6 N5 MA6 ladder_switch w=7.28u
 XIHB6 VDD VSS HB6 HBN6 ladder_inverter
 XRHB6 N6 MB6 VSS rppd w=2.5u l=193u b=0
-XSHB6 VDD VSS HBN6 N5 MB6 ladder_switch w=8.57u
+XSHB6 VDD VSS HBN6 N5 MB6 ladder_switch w=7.28u
 
 XIHA5 VDD VSS HA5 HAN5 ladder_inverter
 XRHA5 N5 MA5 VSS rppd w=2.5u l=193u b=0
-XSHA5 VDD VSS HAN5 N4 MA5 ladder_switch w=9.23u
+XSHA5 VDD VSS HAN5 N4 MA5 ladder_switch w=7.84u
 XIHB5 VDD VSS HB5 HBN5 ladder_inverter
 XRHB5 N5 MB5 VSS rppd w=2.5u l=193u b=0
-XSHB5 VDD VSS HBN5 N4 MB5 ladder_switch w=9.23u
+XSHB5 VDD VSS HBN5 N4 MB5 ladder_switch w=7.84u
 
 XIHA4 VDD VSS HA4 HAN4 ladder_inverter
 XRHA4 N4 MA4 VSS rppd w=2.5u l=193u b=0
-XSHA4 VDD VSS HAN4 N3 MA4 ladder_switch w=9.60u
+XSHA4 VDD VSS HAN4 N3 MA4 ladder_switch w=8.16u
 XIHB4 VDD VSS HB4 HBN4 ladder_inverter
 XRHB4 N4 MB4 VSS rppd w=2.5u l=193u b=0
-XSHB4 VDD VSS HBN4 N3 MB4 ladder_switch w=9.60u
+XSHB4 VDD VSS HBN4 N3 MB4 ladder_switch w=8.16u
 
 XIHA3 VDD VSS HA3 HAN3 ladder_inverter
 XRHA3 N3 MA3 VSS rppd w=2.5u l=193u b=0
-XSHA3 VDD VSS HAN3 N2 MA3 ladder_switch w=9.79u
+XSHA3 VDD VSS HAN3 N2 MA3 ladder_switch w=8.32u
 XIHB3 VDD VSS HB3 HBN3 ladder_inverter
 XRHB3 N3 MB3 VSS rppd w=2.5u l=193u b=0
-XSHB3 VDD VSS HBN3 N2 MB3 ladder_switch w=9.79u
+XSHB3 VDD VSS HBN3 N2 MB3 ladder_switch w=8.32u
 
 XIHA2 VDD VSS HA2 HAN2 ladder_inverter
 XRHA2 N2 MA2 VSS rppd w=2.5u l=193u b=0
-XSHA2 VDD VSS HAN2 N1 MA2 ladder_switch w=9.89u
+XSHA2 VDD VSS HAN2 N1 MA2 ladder_switch w=8.40u
 XIHB2 VDD VSS HB2 HBN2 ladder_inverter
 XRHB2 N2 MB2 VSS rppd w=2.5u l=193u b=0
-XSHB2 VDD VSS HBN2 N1 MB2 ladder_switch w=9.89u
+XSHB2 VDD VSS HBN2 N1 MB2 ladder_switch w=8.40u
 
 XIHA1 VDD VSS HA1 HAN1 ladder_inverter
 XRHA1 N1 MA1 VSS rppd w=2.5u l=193u b=0
-XSHA1 VDD VSS HAN1 N0 MA1 ladder_switch w=9.95u
+XSHA1 VDD VSS HAN1 N0 MA1 ladder_switch w=8.46u
 XIHB1 VDD VSS HB1 HBN1 ladder_inverter
 XRHB1 N1 MB1 VSS rppd w=2.5u l=193u b=0
-XSHB1 VDD VSS HBN1 N0 MB1 ladder_switch w=9.95u
+XSHB1 VDD VSS HBN1 N0 MB1 ladder_switch w=8.46u
 
 XIINJ7 VDD VSS INJ7 INJN7 ladder_inverter
 XSINJ7 VDD VSS INJN7 TI N7 injection_switch
@@ -147,8 +148,8 @@ XSINJ0 VDD VSS INJN0 TI N0 injection_switch
 XITN VDD VSS TERM TERMN ladder_inverter
 XITP VDD VSS TERMN TERMP ladder_inverter
 XRT N0 LT VSS rppd w=2.5u l=193u b=0
-XSTA VDD VSS TERMN SUM LT ladder_switch w=10u
-XSTB VDD VSS TERMP VCM LT ladder_switch w=10u
+XSTA VDD VSS TERMN SUM LT ladder_switch w=8.5u
+XSTB VDD VSS TERMP VCM LT ladder_switch w=8.5u
 
 * reference switch, open in test
 * carries the whole 25 uA at 0 V, where its ron only scales the gain
@@ -156,23 +157,11 @@ XSREF VDD VSS TEN VREFN N7 ladder_switch w=20u
 
 * feedback: rf alone in use, rf plus a second unit in test, both switches at the sum end
 XRF OUT F VSS rppd w=2.5u l=193u b=0
-XSF VDD VSS TEN SUM F ladder_switch w=10u
+XSF VDD VSS TEN SUM F ladder_switch w=8.5u
 XRFT F G VSS rppd w=2.5u l=193u b=0
 XITEN VDD VSS TEN TENN ladder_inverter
-XSFT VDD VSS TENN SUM G ladder_switch w=10u
+XSFT VDD VSS TENN SUM G ladder_switch w=8.5u
 * about 0.3 of the summing-node capacitance
 XCF OUT SUM cap_cmim w=10.5u l=10.5u
 
-* wire loads
-XWSUM SUM VSS cparasitic c=30f
-XWOUT OUT VSS cparasitic c=20f
-XWTI TI VSS cparasitic c=15f
-XWN7 N7 VSS cparasitic c=5f
-XWN6 N6 VSS cparasitic c=5f
-XWN5 N5 VSS cparasitic c=5f
-XWN4 N4 VSS cparasitic c=5f
-XWN3 N3 VSS cparasitic c=5f
-XWN2 N2 VSS cparasitic c=5f
-XWN1 N1 VSS cparasitic c=5f
-XWN0 N0 VSS cparasitic c=5f
 .ends r2r_ladder

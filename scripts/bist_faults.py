@@ -20,6 +20,10 @@ CAMPAIGN = [(unit, kind) for kind in ("open", "half") for unit in UNITS] + [
 FIGURES = {"open": "open_flagged_pct", "half": "half_flagged_pct", "ten": "ten_flagged_pct"}
 
 
+# spice suffixes that a unit's length may carry, in the schematic (193u) or as extracted (0.193m)
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
 class FaultError(Exception):
     pass
 
@@ -65,10 +69,11 @@ def plant(text, unit, kind):
     elif kind == "half":
         changed = line + "\n" + " ".join([words[0] + "_fault"] + words[1:])
     elif kind == "ten":
-        length = re.search(r"(?i)\bl\s*=\s*([0-9.]+)u\b", line)
-        if not length:
+        length = re.search(r"(?i)\bl\s*=\s*([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)(?=\s|$)", line)
+        if not length or length[2].lower() not in SCALE:
             raise FaultError(f"no length in '{line}'")
-        longer = re.sub(r"(?i)\bl\s*=\s*[0-9.]+u\b", f"l={9 * float(length[1]):g}u", line)
+        metres = 9 * float(length[1]) * SCALE[length[2].lower()]
+        longer = line[:length.start()] + f"l={metres * 1e6:.6g}u" + line[length.end():]
         changed = line + "\n" + " ".join([longer.split()[0] + "_fault"] + longer.split()[1:])
     else:
         raise FaultError(f"unknown fault kind {kind}")

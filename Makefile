@@ -53,8 +53,18 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/layout/r2r_ladder.gds -r layout/r2r_ladder.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI
+# signoff sim, because a configuration without the locked limits fails signoff run's lock check
 crossings:
-	signoff run crossings/cosmatch_crossings.toml
+	mkdir -p build/crossings
+	status=0; \
+	for corner in ff_low ss_high ss_bcs ff_wcs; do \
+	  for bench in opamp_block test_mirror_block window_comp_block booster comparator ladder; do \
+	    signoff sim crossings/cosmatch_crossings.toml $$bench --corner $$corner -j 2 \
+	      --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
+	    cat build/crossings/$${bench}_$$corner.log; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	$(MAKE) -C rtl clean

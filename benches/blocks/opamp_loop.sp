@@ -1,4 +1,4 @@
-opamp loop gain with the code-0 network, open-loop gain, slew and code-255 settling
+opamp loop gain with the code-0 network, open-loop gain, slew, code-255 settling and offset
 
 .include $ROOT/circuits/opamp.spice
 .option method=gear reltol=1e-4
@@ -22,6 +22,10 @@ xsw_a rfs_a vdd_a sum_a 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.
 xcf_a load_a sum_a cap_cmim w=10.5u l=10.5u
 xcs_a sum_a 0 cap_cmim w=12.9u l=12.9u
 iout_a sum_a 0 dc 0
+
+* switched to 1 ohm, this ties the integrator output to its reference inside the op-amp, so the
+* correction is zero and the main path is measured alone
+rhold_a xamp_a.int2 xamp_a.corrref 1e12
 
 * step bench, code-255 network
 vdd_b supply_b 0 {vdd}
@@ -61,7 +65,7 @@ xcs_c sum_c 0 cap_cmim w=12.9u l=12.9u
 save v(out_a) v(sum_a) v(vcm_a) v(load_a) i(vprobe) i(vdd_a) v(out_b) v(out_c)
 set bad = 0
 
-* operating point
+* operating point, nulling loop settled and then held
 op
 let offset = 1e3*(v(vcm_a)-v(sum_a))
 let idd = -1e3*i(vdd_a)
@@ -72,6 +76,11 @@ if abs(out_dc-0.25) gt 0.01
   echo "error: code-0 operating point has out = $&out_dc V"
   set bad = 1
 end
+alter rhold_a = 1
+op
+let offset = 1e3*(v(vcm_a)-v(sum_a))
+set offset_main_mv = $&offset
+alter rhold_a = 1e12
 
 * loop gain from tian's two injections
 alter @vprobe[acmag] = 1
@@ -127,7 +136,9 @@ else
 end
 alter @iprobe[acmag] = 0
 
-* dc gain at out = 0.25, 0.5 and 0.75 V, set by a current out of sum (feedback factor 1 at dc)
+* main path's dc gain at out = 0.25, 0.5 and 0.75 V, set by a current out of sum (feedback factor
+* 1 at dc), with the nulling integrator held
+alter rhold_a = 1
 alter @iout_a[dc] = 12.5u
 op
 let rf = (v(out_a)-v(sum_a))/12.5u
@@ -136,7 +147,7 @@ foreach level 0.25 0.5 0.75
   let iout = ($level - 0.25)/$rf_ohm
   alter @iout_a[dc] = $&iout
   op
-  let out_dc = v(out_a)
+  let out_dc = v(out_a) + 1e-3*$offset_main_mv
   if abs(out_dc-$level) gt 0.005
     echo "error: out = $&out_dc V, wanted $level V"
     set bad = 1
@@ -155,6 +166,7 @@ foreach level 0.25 0.5 0.75
   set a0_$level = $&a0
 end
 alter @iout_a[dc] = 0
+alter rhold_a = 1e12
 
 * step and slew
 tran 10p 125n 0 20p
@@ -214,6 +226,7 @@ if $?slew_v_us
   echo "slew_v_us = $slew_v_us"
 end
 echo "offset_mv = $offset_mv"
+echo "offset_main_mv = $offset_main_mv"
 echo "idd_ma = $idd_ma"
 if $?settle_ns
   echo "settle_ns = $settle_ns"

@@ -1,0 +1,114 @@
+Cosmatch nulling loop: loop gain of the op-amp's nulling path in the macro at codes 0 and 255
+.include ../circuits/cosmatch.spice
+.include supplies.spice
+
+XDUT VDD 0 VCM VREFN IREF OUT D7 D6 D5 D4 D3 D2 D1 D0 TERM
++ HA7 HA6 HA5 HA4 HA3 HA2 HA1 HB7 HB6 HB5 HB4 HB3 HB2 HB1 TEN INJ7 INJ6 INJ5 INJ4 INJ3 INJ2 INJ1 INJ0
++ DUMP WSEL1 WSEL0 A B cosmatch
+
+* normal operation, code set per run
+VCODE code_source 0 0
+RD7 code_source D7 50
+RD6 code_source D6 50
+RD5 code_source D5 50
+RD4 code_source D4 50
+RD3 code_source D3 50
+RD2 code_source D2 50
+RD1 code_source D1 50
+RD0 code_source D0 50
+VHIGH high_source 0 {vdd}
+RHA7 high_source HA7 50
+RHA6 high_source HA6 50
+RHA5 high_source HA5 50
+RHA4 high_source HA4 50
+RHA3 high_source HA3 50
+RHA2 high_source HA2 50
+RHA1 high_source HA1 50
+RHB7 high_source HB7 50
+RHB6 high_source HB6 50
+RHB5 high_source HB5 50
+RHB4 high_source HB4 50
+RHB3 high_source HB3 50
+RHB2 high_source HB2 50
+RHB1 high_source HB1 50
+RDUMP high_source DUMP 50
+VLOW low_source 0 0
+RTERM low_source TERM 50
+RTEN low_source TEN 50
+RINJ7 low_source INJ7 50
+RINJ6 low_source INJ6 50
+RINJ5 low_source INJ5 50
+RINJ4 low_source INJ4 50
+RINJ3 low_source INJ3 50
+RINJ2 low_source INJ2 50
+RINJ1 low_source INJ1 50
+RINJ0 low_source INJ0 50
+RWSEL1 low_source WSEL1 50
+RWSEL0 low_source WSEL0 50
+
+* impedance method at the integrator output: the loop gain is T = Zkilled/Zclosed - 1. The
+* capacitor across the nulling amplifier's inputs kills the loop for ac only, so both runs share
+* the settled operating point.
+Iinject 0 xdut.xopamp.int2 dc 0 ac 1
+Ckill xdut.xopamp.nulln xdut.xopamp.nullp 1e-18
+
+.control
+save v(xdut.xopamp.int2) v(out) v(high_source)
+set bad = 0
+set worst_pm = 1000
+set ugf_low = 1e30
+set ugf_high = 0
+op
+let high = v(high_source)
+set high = $&high
+foreach code 0 255
+  let level = $high*$code/255
+  alter vcode dc = $&level
+  op
+  let out_dc = v(out)
+  let expected = 0.25 + 0.498*$code/255
+  if abs(out_dc - expected) gt 0.05
+    echo "error: code $code settles at out = $&out_dc V"
+    set bad = 1
+  end
+
+  alter ckill = 1e-18
+  ac dec 40 1 100meg
+  set closed = $curplot
+  alter ckill = 1
+  ac dec 40 1 100meg
+  let loop = v(xdut.xopamp.int2)/{$closed}.v(xdut.xopamp.int2) - 1
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let ugf = -1
+  let phase_ugf = 1
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_ugf find loop_deg at=ugf
+  if ugf gt 0
+    let pm = 180 + phase_ugf
+    let gain = loop_db[0]
+    echo "code $code: crossover $&ugf Hz, margin $&pm deg, gain $&gain dB at 1 Hz"
+    if pm lt $worst_pm
+      set worst_pm = $&pm
+    end
+    if ugf lt $ugf_low
+      set ugf_low = $&ugf
+    end
+    if ugf gt $ugf_high
+      set ugf_high = $&ugf
+    end
+  else
+    echo "error: no crossover at code $code"
+    set bad = 1
+  end
+end
+
+if $bad = 1
+  echo "error: a measurement failed"
+  quit 1
+end
+echo "null_pm_deg = $worst_pm"
+echo "null_ugf_low_hz = $ugf_low"
+echo "null_ugf_high_hz = $ugf_high"
+.endc
+.end

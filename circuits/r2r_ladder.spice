@@ -161,7 +161,7 @@ XSF VDD VSS TEN SUM F ladder_switch w=8.5u
 XRFT F G VSS rppd w=2.5u l=193u b=0
 XITEN VDD VSS TEN TENN ladder_inverter
 XSFT VDD VSS TENN SUM G ladder_switch w=8.5u
-* about 0.3 of the summing-node capacitance
-XCF OUT SUM cap_cmim w=10.5u l=10.5u
+* 0.12 pF: rf cf of 2.4 ns, about 0.15 of the summing-node capacitance at code 255
+XCF OUT SUM cap_cmim w=8.8u l=8.8u
 
 .ends r2r_ladder

@@ -29,6 +29,7 @@ UNIT_PITCH = 6.0
 UNIT_LENGTH = 193.0
 STRAP_WIDTH = 3.0
 STRAP_SPACE = 2.5
+CF_SIDE = 8.8
 
 pcells = {}
 pins = []
@@ -274,16 +275,17 @@ def main(path, image=None):
 
     # cf under the feedback switches, its metal4 stubs rising between those of the units
     plate_x = array_x + 5.3 + UNIT_PITCH * (UNITS.index("RF") - 2)
-    cap_x = plate_x - 5.25
+    side = CF_SIDE
+    cap_x = plate_x - side / 2
     cap_y = -15.0
-    device("cmim", cap_x, cap_y, w="10.5u", l="10.5u")
-    box(METAL5, cap_x - 0.6, cap_y + 10.5, cap_x + 11.1, cap_y + 12.6)
-    device("via_stack", plate_x, cap_y + 12.0, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2)
-    pin("SUM", plate_x, cap_y + 12.0, metal4=True)
-    plate_via_x = cap_x - 4.0
-    device("via_stack", plate_via_x, cap_y + 5.25, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-    box(TOPMETAL1, plate_via_x - 0.82, cap_y + 4.4, cap_x + 1.0, cap_y + 6.1)
-    pin("OUT", plate_via_x, cap_y + 5.25, metal4=True)
+    device("cmim", cap_x, cap_y, w=f"{side}u", l=f"{side}u")
+    box(METAL5, cap_x - 0.6, cap_y + side, cap_x + side + 0.6, cap_y + side + 2.1)
+    device("via_stack", plate_x, cap_y + side + 1.5, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    pin("SUM", plate_x, cap_y + side + 1.5, metal4=True)
+    plate_via_x = plate_x - 9.25
+    device("via_stack", plate_via_x, cap_y + side / 2, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    box(TOPMETAL1, plate_via_x - 0.82, cap_y + side / 2 - 0.85, cap_x + 1.0, cap_y + side / 2 + 0.85)
+    pin("OUT", plate_via_x, cap_y + side / 2, metal4=True)
 
     # stubs and tracks
     for net, px, py, metal4 in pins:

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand arithmetic. A second review of the plan
-added C1 to C3. Each finding is listed with its failing case, its severity, the fix and the test or
-run of this project that covers it.
+added C1 to C3, and a review of the first landed circuit added R10 to R20. Each finding is listed with
+its failing case, its severity, the fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +70,8 @@ run of this project that covers it.
        code-dependent noise gain (1 at code 0, 1.67 at code 1). A 2 mV offset gives 0.68 LSB of DNL
        at code 1.
      - blocks dnl
-     - Not fixed yet. The case holds: at tt with no mismatch the DNL is 0.12 LSB against 0.02 LSB for
-       the ladder with an ideal amplifier, and it grows with the op-amp's offset (0.81 mV, 1 sigma)
-       over the mismatch samples. The fix needs a lower offset with more gain, or IOUT2 driven to the
-       level of SUM.
-     - ``linearity`` with 10 samples at every corner; the row stays open.
+     - Fixed as R10: the op-amp is offset-stabilized.
+     - ``linearity`` with 10 samples at every corner, printing the worst SUM to VCM error.
    * - C2
      - The step testbench times settling from CLK but the logic in d_cosim has no clock-to-output
        delay, so a slow routed path could eat the margin unseen.
@@ -89,3 +86,70 @@ run of this project that covers it.
        rises again, a low level aborts the run and restores the DAC at once, and each start clears
        every flag.
      - ``bist`` (a held BIST_EN). The logic's own bench, with abort and restart, is not built yet.
+   * - R10
+     - SUM sits at VCM plus the op-amp's offset and finite-gain error, which reaches OUT with the
+       code-dependent noise gain: 1.02 LSB of DNL and 1.60 LSB of INL at ff_hot in the first cut.
+     - blocks dnl, inl
+     - Offset-stabilized op-amp: a slow nulling amplifier senses SUM against VCM through two equal
+       rppd resistors and corrects the main path at its fold nodes, with a clamped correction.
+     - ``linearity`` at every corner over 10 samples prints ``sum_error_mv`` beside DNL and INL;
+       ``null_loop`` and ``null_startup`` rows.
+   * - R11
+     - The two fold arms sit at different drain voltages, 0.35 V apart at ff_hot.
+     - degrades dnl, inl
+     - The PMOS mirror is a scaled copy of the output stage's driver, so its diode sits at the balance
+       voltage of the second stage's gate.
+     - ``opamp_block`` prints the main path's own offset at each corner.
+   * - R12
+     - Fold sinks below the tail current, 85 mV of switch charge at SUM, and the output stage's bias
+       carried by OUT leave a 38 ns tail.
+     - blocks settling
+     - Fold sinks at 1.25 times the tail; the load bias is a low-impedance diode with its own
+       capacitor; Cf and the Miller return set for the step.
+     - ``step`` at every corner and temperature, printing ``sum_excursion_mv``; ``loop``.
+   * - R13
+     - The loop bench never checked its measurements, so a failed one could pass the row.
+     - blocks phase_margin
+     - The deck writes both Tian injections of every configuration and a post computes and checks
+       each crossover and margin, failing the run when one is missing.
+     - ``loop``; ``tests/test_loop_margin.py`` feeds a configuration with no crossing.
+   * - R14
+     - The booster loop's stability was not shown and its input pair had 0.09 V across it.
+     - degrades bist margins
+     - Folded booster with a cascoded load, its pair at 0.32 to 0.36 V, compensation with a zero, and
+       a clamp of its output to VCM.
+     - ``booster`` at every corner and temperature (locked row booster_margin).
+   * - R15
+     - W5's steps see a noise gain of 2.0, which left 3.8 to 4.3 sigma at ff_hot.
+     - degrades bist margins
+     - W5 on its own taps at 0.43 and 0.57 of 4R I_T, in a string of 26 equal units.
+     - ``bist`` over 10 samples at every corner; ``bist_faults``.
+   * - R16
+     - margin_mv measured OUT against the taps, and no bench measured the comparators' offset.
+     - degrades bist margins
+     - ``comparator`` runs in CI over 10 samples at every corner; margin_mv is documented as the
+       distance to the taps.
+     - ``comparator`` rows comparator_offset_a, comparator_offset_b and comparator_delay.
+   * - R17
+     - The DNL budget had no room for the worst of 10 samples, with 0.35 LSB of switch leakage at ff_hot.
+     - blocks dnl
+     - Switches of 8.5 um, where Ron at ss_cold and gate leakage at ff_hot cost about the same
+       (0.175 and 0.177 LSB without mismatch); mismatch budgeted at 2 sigma.
+     - ``ladder`` in the configuration of the drawn ladder; ``linearity`` over 10 samples; ``make mc``.
+   * - R18
+     - At 500 MHz and a 1 GHz second pole the code-255 step needs 18.4 ns of linear settling.
+     - blocks settling
+     - Main path GBW of at least 750 MHz.
+     - ``step`` at every corner and temperature; ``opamp_block`` prints GBW and the second pole.
+   * - R19
+     - A nulling loop recovering from its clamp needs tens of microseconds, which a self-test started
+       after power-up would not see.
+     - false self-test fail after power-up
+     - Clamp near 10 mV at the input; the wake-up time is measured and given in the README.
+     - ``null_startup`` from either clamp (row null_wakeup).
+   * - R20
+     - The DC sweep fell into gmin stepping on two ss_cold samples and did not finish in 30 minutes.
+     - blocks dnl, inl at ss_cold and CI time
+     - The cause was the first op-amp (an ideal amplifier in its place removed every fallback). The
+       sweep keeps its ramps in tenths of a code and counts its fallbacks.
+     - ``linearity`` over 10 samples at ss_cold prints ``solver_fallbacks``; the CI time in the README.

@@ -15,6 +15,8 @@ Fix: every switch was halved to 10 um, with the horizontal switches scaled to th
 at their node voltage at tt. The scratch sweep then gave 0.021, 0.136 and 0.206 LSB at tt, ss_cold
 and ff_hot. The leg on-resistance at ss_cold is now about 1% of 2R, twice the ladder budget of the
 architecture. The two errors have opposite signs at the two extreme corners, so 9 to 10 um balances them.
+The ladder bench later put the balance at 8.5 um (horizontal switches scaled by the same factor), where
+the schematic ladder gives 0.175 LSB at ss_cold and 0.177 LSB at ff_hot without mismatch.
 
 ## DC sweep stalled at the window comparators
 
@@ -126,3 +128,54 @@ budget is used (142 fF). Attempts in a scratch copy: a second stage of 16 times 
 the area at 1.5 times the current, 1.09 and 1.45 mV at 36.6 ns; a 40 kOhm preamplifier into an NMOS
 second stage, 1.40 and 1.06 mV at 42 ns over 40 samples. None meets both the offset and the 40 ns
 delay, so the comparator is left as it was and the row stays open.
+
+## Nulling loop of the op-amp
+
+The first nulling loop had the wrong sign and settled on its limit; the integrator's inputs were
+swapped. An NMOS correction pair with its gates near 0.23 V ran its tails in triode, so the clamp was
+only about 1.5 mV; the correction now draws from the top nodes of the fold (the sources of the PMOS
+fold cascodes), driven by a second integrator stage near 0.7 V. A single-stage integrator had a gain of
+64 with its load barely saturated, so the nulling loop's DC gain was only 1.6; a two-stage Miller
+integrator gives about 52 dB at 1 Hz. Gate leakage of the nulling amplifier's large NMOS loads (0.37 nA
+at tt, 3.2 nA at ff_hot), all drawn from its diode node, gave 58 uV of systematic offset; a leakage
+dummy on the other output leaves -1.6 uV at tt and +27 uV at ff_hot. A correction pair referenced to
+the integrator's diode node made a second loop path (35 dB instead of about 51 dB in the margin bench);
+it now has a quiet replica reference. One sample's main-path offset of 8.3 mV sat at the first 9 mV
+clamp, so the correction tails were doubled (clamp about 15 mV).
+
+## Op-amp second pole with plain Miller compensation
+
+With the Miller capacitor returned to the second stage's gate, the second pole stayed at 0.6 to
+0.75 GHz. Returning it through the cascode at the fold node leaves the driver's gate with its own
+capacitance only and gives 0.93 GHz at tt, 0.89 to 0.96 GHz over the corners, still short of 1 GHz.
+
+## Op-amp main-path gain (attempts 1 to 3 of 3)
+
+The main path gives 56.5 to 57.5 dB at tt, 52.1 dB at ss_cold, 49.7 dB at ff_hot and about 46 dB at
+ss and 85 C, against 68 dB. More drain voltage across the top mirror, longer loads, cascodes and input
+devices, and a wider driver each gave 1 to 2 dB at a cost in second pole or GBW; a cascoded output
+stage does not fit under 1.08 V with OUT at 0.75 V. The nulling loop removes the DC part of the
+finite-gain error (SUM within 51 uV of VCM over 10 samples), so the DC rows do not see it; what remains
+is the error within one update at 32 MS/s.
+
+## Full-scale step over 25 ns with the offset-stabilized op-amp (attempt 2 of 3)
+
+With the new op-amp and Cf of 0.17 pF the step took 24.5 / 25.6 / 26.5 ns at tt (-40 / 27 / 85 C),
+27.3 / 28.8 / 29.9 ns at ss_cold and 21.4 / 22.2 / 22.8 ns at ff_hot. Rf Cf was 3.4 ns against the
+2.5 ns budget, and the switch charge kicked SUM by 75 to 100 mV against 30 mV. Cf was cut to 0.12 pF
+(Rf Cf 2.4 ns).
+
+## Drawn ladder
+
+Each of these was met while drawing the ladder and fixed in the script: a VSS tie 0.3 um from a driver's
+input stub joined VSS to a gate net in LVS (the tie was moved past the end of the row); neighbouring
+ntap1 cells drew their nBuLay closer than 1.5 um (NBL.b; a strip now runs along the VDD rail); the VSS
+rail ran 0.2 um from the switches' source bars (M1.e; its edge was lowered); the VDD rail was open
+across gaps, which split the well net in LVS twice (it now crosses every gap); stacked via pads of
+0.12 um2 broke M2.d and M3.d (now 0.3 by 0.5 um); the via_stack PCell crashed on integer parameters
+given as strings. The first floorplan, with the array beside the switch row and 0.4 um tracks, gave a
+DNL of 0.227 LSB at tt and 0.416 LSB at ff_hot with wire resistance extracted, bit 0 10% heavy from
+drops along SUM and VCM; each unit's switches now sit under it and the ladder-current tracks are wider.
+A 4 um SUM track across the whole row put C_SUM at 0.40 pF at code 0; SUM is now 1.5 um wide over the
+leg region only, with a TopMetal1 strap. Moving Cf to 0.12 pF first left the OUT via's Metal4 stub
+0.21 um from a unit's stub (M4.b); the via keeps its old place.

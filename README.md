@@ -22,8 +22,8 @@ turn and holding the op-amp output against a window that is a ratio of the same 
  +--+-----------+---------------+      +------^-------+      +--^---------^----------+
     | SUM       | Rf, Cf                      | IB_TM           | IB_WC   | IN
  +--v--------+  |                      +------+-----------------+---+     |
- | opamp     +--+-----> OUT (1 pF) ----|----------------------------|-----+
- | (+) = VCM |<------ IB_OA -----------+ bias_mirror <- IREF 10 uA |
+ | opamp,    +--+-----> OUT (1 pF) ----|----------------------------|-----+
+ | nulled    |<------ IB_OA -----------+ bias_mirror <- IREF 10 uA |
  +-----------+                         +----------------------------+
 ```
 
@@ -41,34 +41,31 @@ turn and holding the op-amp output against a window that is a ratio of the same 
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) and from one CI run of `signoff run
-signoff/cosmatch.toml` on commit c834ea2, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and
-capacitors wcs) and ff_hot (1.32 V, 85 C, bcs). Rows over mismatch use 10 fixed seeds at each corner.
+Every figure below comes from one run of `signoff run` on each configuration in `signoff/`, in a clean
+clone of the commit named under the table, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and
+capacitors wcs) and ff_hot (1.32 V, 85 C, bcs). The ladder is the drawn one, extracted with
+capacitance only, in every bench of the macro; the other blocks are schematics. Rows over mismatch use
+10 fixed seeds at each corner. The table is written by `scripts/results_table.py` from that run's
+`spec/values.csv` and `spec/table.md`.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| DNL, 10 samples (LSB) | at most 0.5 | 0.10 to 0.45 | 0.08 to 0.49 (8 samples) | 0.48 to 1.02 | open |
-| INL, endpoint line, 10 samples (LSB) | at most 1.0 | 0.09 to 0.66 | 0.13 to 0.91 (8 samples) | 0.71 to 1.60 | open |
-| full-scale swing, no mismatch (V) | 0.488 to 0.508 at tt, 0.473 to 0.523 | 0.4953 | 0.4981 | 0.4914 | met |
-| full-scale step settling, worst direction, -40/27/85 C (ns) | at most 25 | 25.9 / 26.7 / 27.4 | 30.8 / 31.8 / 32.7 | 21.5 / 22.1 / 29.4 | open |
-| loop phase margin, worst of codes and test steps, -40/27/85 C (deg) | at least 60 | 68.2 / 71.4 / 70.5 | 63.0 / 73.2 / 75.0 | 67.2 / 66.5 / 64.4 | met |
-| BIST pass, 10 samples (test clocks) | at most 34 | 34 | 34 | 34 | met |
-| BIST least margin of OUT to a threshold, 10 samples (mV) | none | 8.3 to 10.3 | 8.0 to 10.7 | 6.7 to 8.2 | |
-| supply current, worse of updating and self-test (mA) | at most 3 at tt | 1.46 | | | met |
-| opens flagged, six units (%) | 100 | 100 | 100 | 100 | met |
-| half values flagged, six units (%) | 100 | 100 | 100 | 100 | met |
-| 10% low flagged, two units (%), stretch | 100 | 0 | 0 | 50 | unmet, gates nothing |
+<!-- results begin -->
+(filled in from the run)
+<!-- results end -->
 
-Two ss_cold samples of the DC sweep (seeds 5 and 10) did not finish within the run's 30-minute limit,
-because ngspice fell back to gmin stepping at nearly every point; their DNL and INL are missing, and
-the two rows are open at ff_hot anyway. The DNL at tt without mismatch is 0.12 LSB (at code 224), the
-INL 0.16 LSB. The self-test logic draws no current in the simulation, since it runs in d_cosim.
+Only a run whose last line is SIGNOFF PASS is signed off. The run above ends in SIGNOFF OPEN: what it
+misses is listed in `signoff/pending`, with the parts of the specification that are not built yet.
 
-The CI run took 2634 s (44 minutes) of wall time on 8 cores, against an aim of 30 minutes. The DC
-sweeps that fall back to gmin stepping at ss_cold, two of which time out, account for much of it.
+The op-amp's nulling loop needs about 50 us to bring SUM within 0.2 mV of VCM from either clamp of its
+integrator (49.4 us at tt, 50.1 us at ss_cold and 43.0 us at ff_hot in `null_startup`, outside the full
+run). A self-test or a conversion that needs the full accuracy must start at least 200 us after power-up,
+which is the bound of the row null_wakeup.
 
-The plots below are from the same run: the DC sweep and the step at tt without mismatch (27 C), and the
-self-test at tt with the first mismatch sample. `make typical` draws them again from its own runs.
+margin_mv of the self-test is the least distance of OUT to a window's tap at the sampling instant. It is
+not the distance to the comparators' trip points: those differ from the taps by the comparator's offset,
+which the comparator bench measures over mismatch (rows comparator_offset_a and comparator_offset_b).
+
+The plots below are from `make typical` at tt (no mismatch, 27 C): the DC sweep and the step with the
+extracted ladder, and a self-test.
 
 ![DC transfer](doc/plots/linearity_tt.png)
 ![step](doc/plots/step_tt.png)
@@ -84,16 +81,25 @@ switch, and every conducting path is one unit plus one switch, so the gain and l
 ratios. D_IN is registered on the rising edge of CLK and reaches the switch drivers 1 ns later in the
 simulation model of the logic.
 
+SUM must sit at VCM to a fraction of a millivolt at every code, because any voltage between SUM and VCM
+reaches OUT with the code-dependent noise gain (0.34 LSB of DNL and 0.74 LSB of INL per mV). The op-amp
+is therefore offset-stabilized. Its main path is a folded-cascode two-stage amplifier sized for speed,
+and a slow nulling amplifier with a large input pair senses SUM against VCM through two equal 41.7 kOhm
+rppd resistors, integrates the difference and steers a clamped correction current into the fold. The
+nulling loop crosses over at 9 to 21 kHz, far below the main loop, and holds SUM within 0.05 mV of VCM
+at DC over mismatch. Within one update at 32 MS/s the main path's own finite gain still acts.
+
 The self-test is started by raising BIST_EN, synchronous to TCLK, and holding it high. The reference
 switch opens, Rf gets a second unit in series, and a 6 uA test current is drawn from one ladder node
 at a time. The branch above the node is opened, so the current is split between the node's own leg and
 the rest of the ladder below it, and OUT = VCM + 4R I1, where I1 is the part drawn through SUM. Two
 comparators check OUT against a window cut from a tap string of the same rppd, which carries a replica
-of the test current, so every window is a resistor ratio. The 34 steps and their windows are those of
-the architecture. BIST_FAIL rises at the first failing step and stays high. The verdict (BIST_DONE,
-and BIST_PASS when no step failed) is registered at the 34th TCLK edge after BIST_EN's rise and holds
-until BIST_EN falls and rises again. A low BIST_EN aborts a run and returns the DAC to normal operation at
-once, and a new start clears every flag.
+of the test current, so every window is a resistor ratio: W4 spans 0.35 to 0.45, W5 0.43 to 0.57 and
+W6 0.55 to 0.65 of 4R I_T. The 34 steps and their windows are those of the architecture. BIST_FAIL rises
+at the first failing step and stays high. The verdict (BIST_DONE, and BIST_PASS when no step failed) is
+registered at the 34th TCLK edge after BIST_EN's rise and holds until BIST_EN falls and rises again. A
+low BIST_EN aborts a run and returns the DAC to normal operation at once, and a new start clears every
+flag.
 
 | step | node | configuration | expected OUT - VCM |
 |---|---|---|---|
@@ -102,13 +108,27 @@ once, and a new start clears every flag.
 | 31, 32 | N0 | branch above open, leg 0 against the terminator | 0.5, inside W5 |
 | 33, 34 | N0 | leg 0 and terminator both on VCM, then both on SUM | below W5, then above W5 |
 
+## Layout
+
+The ladder and its switches are drawn by `layout/r2r_ladder.py`, one klayout.db script that places the
+kit's PCells and draws every wire. The 25 units, Rf and the second feedback unit form one array of 27
+units at a 6 um pitch with a dummy at each end, the MSB leg at the centre with Rf and the test unit
+beside it, and each pair of horizontal halves mirrored about the centre. Each unit's switches sit under
+it, with the drivers to the left, and Cf lies under the feedback switches. The layout is DRC clean in the
+kit's KLayout deck and matches the schematic in LVS (237 devices); `signoff/r2r_ladder.toml` holds the
+drawn ladder to its own DNL row with SUM held at VCM by the bench.
+
+![layout of the ladder](doc/plots/r2r_ladder_layout.png)
+
 ## Departures from the architecture
 
 | item | architecture | built | reason |
 |---|---|---|---|
-| leg switch | Ron at most 0.5% of 2R at ss_cold | 10 um, about 1% | gate leakage of wider switches gave 0.35 LSB of DNL at ff_hot (see Design failures) |
-| op-amp second pole | at least 1 GHz | 0.41 to 0.48 GHz | the folded first stage needed for gain and offset; the nulling zero sits near crossover instead |
+| leg switch | Ron about 1% of 2R at ss_cold | 8.5 um, about 1.2% | Ron at ss_cold and gate leakage at ff_hot then cost about the same, 0.175 and 0.177 LSB of DNL without mismatch (see Design failures) |
+| op-amp main path | A0 at least 68 dB, second pole at least 1 GHz | 50 to 58 dB, 0.89 to 0.96 GHz | short-channel devices at 1.08 V; the nulling loop removes the DC error (see Design failures) |
+| nulling correction | into the fold nodes | into the top nodes of the fold | at the fold nodes the correction pair's tails had no headroom at ss_cold |
 | test current dump | switch to VCM | switch and a 10 kOhm rppd to VCM | TI then rests near a ladder node's voltage, so a step does not start with a 75 mV jump |
+| booster | not specified | folded, with its output clamped to VCM by a diode | at time 0 the logic's outputs are low, so TI has no path until reset, and an unclamped booster took over 1 us to recover |
 | logic outputs in d_cosim | one output vector | two 19-bit words | ngspice's Icarus shim carries at most 32 bits a port |
 | WSEL = 3 | unused | selects W6 | the decoder's simplest form; the logic never sets it |
 | pass_clocks | TCLK periods | rising TCLK edges after BIST_EN's rise, up to BIST_PASS's rise | a launch delay of BIST_EN shorter than the macro's output delay would count 34.001 periods for a verdict at the 34th edge |
@@ -121,9 +141,12 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job at typical: the 256-code DC sweep, the full-scale step and a self-test run, with plots in `doc/plots/` |
-| `make check` | the tests: builds the logic, runs the measurement tests and `signoff run signoff/cosmatch.toml`, then prints `signoff/pending` (`.ci/run` calls it) |
-| `make faults` | every ladder unit open, at half value and 10% low, at each corner (outside CI) |
+| `make typical` | the main job at typical: the 256-code DC sweep, the full-scale step and a self-test run, with plots in `doc/plots/`; a missed row is reported and the job goes on, a run that gives no value stops it |
+| `make check` | the tests: builds the logic and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (`.ci/run` calls it) |
+| `make layout` | draws the ladder into `build/layout/r2r_ladder.gds` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make mc` | the DC sweep over 100 mismatch samples at tt and at ff_hot, with its distribution, outside CI |
+| `make faults` | every ladder unit open, at half value and 10% low, at each corner, outside CI |
 
 `.ci/run` installs the Python packages in `requirements.txt` and checks that ngspice, Icarus, Yosys,
-`signoff` and the IHP SG13G2 kit are present before it runs `make check`.
+KLayout, Magic, Netgen, `signoff` and the IHP SG13G2 kit are present before it runs `make check`.

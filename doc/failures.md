@@ -179,3 +179,13 @@ drops along SUM and VCM; each unit's switches now sit under it and the ladder-cu
 A 4 um SUM track across the whole row put C_SUM at 0.40 pF at code 0; SUM is now 1.5 um wide over the
 leg region only, with a TopMetal1 strap. Moving Cf to 0.12 pF first left the OUT via's Metal4 stub
 0.21 um from a unit's stub (M4.b); the via keeps its old place.
+
+## Full-scale step with the extracted ladder (attempt 3 of 3)
+
+With the ladder extracted (C_SUM of 0.886 pF at code 255 read at 100 MHz, against 0.70 pF for the
+schematic), the step at tt and 27 C took 27.3 ns with Cf of 0.12 pF and 30.5 ns with 0.17 pF, and
+31.6 ns at ss_cold and 27 C with 0.12 pF. The falling step settles in 18 to 22 ns. The rising step
+reaches its final value at 10 ns, overshoots by 12 mV at 14 ns and decays with about 6 ns, and SUM is
+kicked by 70 to 100 mV by the switches' charge. Cf stays at 0.12 pF and the row stays open. The next
+steps are the switch charge at SUM (complementary dummies or a slower gate edge on the legs that turn
+on) and the op-amp's large-signal recovery on the rising edge.

@@ -9,16 +9,21 @@ class SummaryError(Exception):
     pass
 
 
-def read_values(path, rows):
-    """Values of the named rows, grouped by row and corner (the first word of each place)."""
+def read_csv(path, columns):
+    """The lines of a values.csv that signoff leaves, as dictionaries; the file must have the named columns."""
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise SummaryError(f"{path}: no row, where and value columns")
-            table = list(reader)
+            if not reader.fieldnames or not set(columns) <= set(reader.fieldnames):
+                raise SummaryError(f"{path}: no {', '.join(columns)} columns")
+            return list(reader)
     except OSError as error:
         raise SummaryError(f"{path}: {error}") from None
+
+
+def read_values(path, rows):
+    """Values of the named rows, grouped by row and corner (the first word of each place)."""
+    table = read_csv(path, ("row", "where", "value"))
     groups = {}
     for entry in table:
         if entry["row"] not in rows:

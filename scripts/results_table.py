@@ -1,10 +1,12 @@
 """The results table of the README, from the spec/values.csv and spec/table.md that `signoff run` leaves."""
 
-import csv
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mc_summary  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
@@ -44,13 +46,9 @@ def read_values(folder):
     """Values by row and corner, with the netlists they were simulated on."""
     path = Path(folder) / "values.csv"
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise TableError(f"{path}: no row, where, value and netlist columns")
-            entries = list(reader)
-    except OSError as error:
-        raise TableError(f"{path}: {error}") from None
+        entries = mc_summary.read_csv(path, ("row", "where", "value", "netlist"))
+    except mc_summary.SummaryError as error:
+        raise TableError(str(error)) from None
     values = {}
     for entry in entries:
         try:

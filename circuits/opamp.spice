@@ -78,7 +78,7 @@ XMCTAILA CORRA NTAILREF VSS VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p p
 XMCTAILB CORRB NTAILREF VSS VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 XMCORRA TOPN INT2 CORRA VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMCORRB TOPP CORRREF CORRB VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRDEGEN CORRA CORRB VSS rppd w=1u l=63u b=0
+XRDEGEN CORRA CORRB VSS rppd w=1u l=20u b=0 $ 5.5 kohm, so the tails limit the correction before INT2 reaches the rail at ff_hot
 
 * estimated wire loads
 XWTAIL TAIL VSS cparasitic c=5f

@@ -189,3 +189,23 @@ reaches its final value at 10 ns, overshoots by 12 mV at 14 ns and decays with a
 kicked by 70 to 100 mV by the switches' charge. Cf stays at 0.12 pF and the row stays open. The next
 steps are the switch charge at SUM (complementary dummies or a slower gate edge on the legs that turn
 on) and the op-amp's large-signal recovery on the rising edge.
+
+## Nulling correction out of range at ff_hot
+
+In the first full run, ff_hot sample 6 gave 0.63 LSB of DNL and 1.32 LSB of INL with SUM 1.92 mV from
+VCM. The integrator's output sat at the supply (1.316 V) with the correction pair only partly steered
+(33 against 11 uA), because its 17 kOhm degeneration needed more than the 0.27 V between the rail and
+the pair's reference. Fix: 5.5 kOhm, so the tails limit the correction as intended. The same sample
+then holds SUM within 12 uV of VCM at code 0. The nulling loop's margin at ff_hot fell from 78 to 81 deg
+to 68 to 75 deg, and its wake-up time fell to 25 to 31 us.
+
+## DC sweep at ss_cold with the offset-stabilized op-amp
+
+In the same run, six of the ten ss_cold samples of the DC sweep fell into a transient operating point
+after dynamic gmin, true gmin and source stepping had failed at one code step, and none of them had
+finished after 20 minutes. The other samples fell back to gmin stepping 8 to 30 times. With the Sparse
+solver in place of KLU, three such samples had 10 to 17 fallbacks after 10 minutes but no transient
+operating point. Holding the nulling integrator's output at a fixed voltage, removing the window
+comparators or removing the test mirror (scratch copies of the deck) left the fallbacks at codes 0 to
+32 of sample 1 unchanged (9), so the cause lies in the op-amp's main path or in its interplay with the
+ladder at ss_cold. Not fixed; the sweep is back on the Sparse solver and the rows stay open.

@@ -77,3 +77,18 @@ def test_document_keeps_its_text_around_the_markers():
     assert results_table.replace_between_markers(text, "new") == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\nafter\n"
     with pytest.raises(results_table.TableError):
         results_table.replace_between_markers("no markers", "new")
+
+
+def test_main_writes_each_configuration_between_the_markers(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    first = project(tmp_path / "one", [("dnl", "tt", 0.2, "schematic")])
+    second = project(tmp_path / "two", [("margin", "ff_hot temp=85", 66, "extracted")])
+    document = tmp_path / "README.md"
+    document.write_text(f"top\n{results_table.BEGIN}\n{results_table.END}\nend\n")
+    results_table.main(["run 1", str(document)] + [f"{config}:{folder}" for config, folder in (first, second)])
+    text = document.read_text()
+    assert text.startswith("top\n") and text.endswith("end\n") and "from run 1." in text
+    assert "| dnl | at most 0.5 | 0.2 |" in text and "|  |  | 66 | deg | extracted |" in text
+    with pytest.raises(results_table.TableError):
+        results_table.main(["run 1", str(document), "no-colon-here"])

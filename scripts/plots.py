@@ -42,7 +42,7 @@ def linearity_plot(runs, folder):
     axes[2].plot(codes, inl)
     axes[2].set_ylabel("INL (LSB)")
     axes[2].set_xlabel("code")
-    figure.suptitle(f"DC transfer, schematic, run {path.parent.name}")
+    figure.suptitle(f"DC transfer, extracted ladder, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "linearity_tt.png", dpi=80)
 
@@ -61,7 +61,7 @@ def step_plot(runs, folder):
         axis.set_ylim(-5, 5)
         axis.set_xlabel("time from CLK edge (ns)")
         axis.set_ylabel("OUT - final (mV)")
-    figure.suptitle(f"full-scale step up and down, schematic, run {path.parent.name}")
+    figure.suptitle(f"full-scale step up and down, extracted ladder, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "step_tt.png", dpi=80)
 
@@ -77,7 +77,7 @@ def bist_plot(runs, folder):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=7)
-    figure.suptitle(f"fault-free self-test, schematic, run {path.parent.name}")
+    figure.suptitle(f"fault-free self-test, extracted ladder, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "bist_tt.png", dpi=80)
 

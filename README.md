@@ -94,7 +94,7 @@ the ladder in them is the extracted layout.
 
 Only a run whose last line is SIGNOFF PASS is signed off. The run above ends in SIGNOFF FAIL for one reason: its planted circuit fault (Rf drawn as R in the schematic) no longer applied once the ladder was drawn, so it was moved into the layout script (Rf's lower end drawn to the wrong node), after the run; every other failing item of the run is in `signoff/pending`: what it
 misses is listed in `signoff/pending`, with the parts of the specification that are not built yet.
-The spec check of `signoff/cosmatch.toml` alone took 4824 s (80 minutes) of wall time on 8 cores, far over the aim of 30 minutes, mostly in the DC sweeps; the CPU time of the whole run was not recorded before this was written.
+That CI run (`bash .ci/run`, both configurations) took 5011 s (84 minutes) of wall time and 35019 s (584 minutes) of user CPU time on 8 cores, far over the aims of 30 minutes and 200 CPU minutes, mostly in the DC sweeps; the spec check of `signoff/cosmatch.toml` alone took 4824 s.
 
 The op-amp's nulling loop needs at most 30.5 us (25.0 us at ff_hot, 28.7 us at tt, 30.5 us at ss_cold) to bring SUM within 0.2 mV of VCM from either clamp of its
 integrator (row null_wakeup, from `null_startup` in the same run). A self-test, or a conversion that

@@ -209,3 +209,11 @@ operating point. Holding the nulling integrator's output at a fixed voltage, rem
 comparators or removing the test mirror (scratch copies of the deck) left the fallbacks at codes 0 to
 32 of sample 1 unchanged (9), so the cause lies in the op-amp's main path or in its interplay with the
 ladder at ss_cold. Not fixed; the sweep is back on the Sparse solver and the rows stay open.
+
+## Planted Rf fault lost with the drawn ladder
+
+The first full run of the drawn ladder failed its planted circuit fault: the patch that draws Rf as
+one R edited the ladder's schematic, which no longer applied after the switches were resized, and
+which the macro's benches no longer simulate since they take the extracted ladder. Fix: the slip is now
+made in the layout script (Rf's lower end drawn to G instead of F, so Rf is 4R in normal operation),
+and the fault rebuilds the layout before its run.

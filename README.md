@@ -92,7 +92,7 @@ the sigma of 10 samples: comparator B gave 1.48 to 1.76 mV over the corners (two
 The netlist column says schematic for the macro's rows because four of its five blocks are schematics;
 the ladder in them is the extracted layout.
 
-Only a run whose last line is SIGNOFF PASS is signed off. The run above ends in SIGNOFF FAIL for one reason: its planted circuit fault (Rf drawn as R in the schematic) no longer applied once the ladder was drawn, so it was moved into the layout script (Rf's lower end drawn to the wrong node), after the run; every other failing item of the run is in `signoff/pending`: what it
+Only a run whose last line is SIGNOFF PASS is signed off. The run above ends in SIGNOFF FAIL for one reason: its planted circuit fault (Rf drawn as R in the schematic) no longer applied once the ladder was drawn, so it was moved into the layout script (the second feedback unit drawn to OUT, so Rf becomes R) after the run; every other failing item of the run is in `signoff/pending`: what it
 misses is listed in `signoff/pending`, with the parts of the specification that are not built yet.
 That CI run (`bash .ci/run`, both configurations) took 5011 s (84 minutes) of wall time and 35019 s (584 minutes) of user CPU time on 8 cores, far over the aims of 30 minutes and 200 CPU minutes, mostly in the DC sweeps; the spec check of `signoff/cosmatch.toml` alone took 4824 s.
 

@@ -215,5 +215,5 @@ ladder at ss_cold. Not fixed; the sweep is back on the Sparse solver and the row
 The first full run of the drawn ladder failed its planted circuit fault: the patch that draws Rf as
 one R edited the ladder's schematic, which no longer applied after the switches were resized, and
 which the macro's benches no longer simulate since they take the extracted ladder. Fix: the slip is now
-made in the layout script (Rf's lower end drawn to G instead of F, so Rf is 4R in normal operation),
+made in the layout script (the second feedback unit drawn from F to OUT instead of G, so Rf is R in normal operation),
 and the fault rebuilds the layout before its run.

@@ -20,7 +20,7 @@ check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# the main job at typical: DC sweep, full-scale step and a self-test, with plots
+# the main job at typical: the code staircase, full-scale step and a self-test, with plots
 typical: rtl
 	rm -f build/typical/*.log
 	scripts/sim_bench.sh build/typical/linearity.log linearity --corner tt --samples 0
@@ -37,7 +37,7 @@ faults: rtl
 	done
 	grep -h "flagged\|^row" build/faults/*.log
 
-# the DC sweep over 100 mismatch samples at tt and at the worst corner, outside CI
+# the code staircase over 100 mismatch samples at tt and at the worst corner, outside CI
 MC_CORNER ?= ff_hot
 mc: rtl
 	for corner in tt $(MC_CORNER); do \

@@ -1,4 +1,4 @@
-Cosmatch linearity: 256-code DC sweep in normal operation
+Cosmatch linearity: 256-code staircase in normal operation
 .include ../circuits/cosmatch.spice
 .include supplies.spice
 
@@ -6,7 +6,7 @@ XDUT VDD 0 VCM VREFN IREF OUT D7 D6 D5 D4 D3 D2 D1 D0 TERM
 + HA7 HA6 HA5 HA4 HA3 HA2 HA1 HB7 HB6 HB5 HB4 HB3 HB2 HB1 TEN INJ7 INJ6 INJ5 INJ4 INJ3 INJ2 INJ1 INJ0
 + DUMP WSEL1 WSEL0 A B cosmatch
 
-.include code_sweep.spice
+.include code_staircase.spice
 
 * normal operation: both halves on, no test current, window W5
 Vhigh high 0 {vdd}
@@ -40,8 +40,10 @@ RINJ1 low INJ1 50
 RINJ0 low INJ0 50
 
 .control
-dc Vcode 0 255 0.1
+* code_time 2 us: codes 0 to 255 and a quarter code more; at most 100 ns a step, so each whole code has
+* a point within 0.05 code
+tran 100n 510.5u 0 100n
 let sum_error = v(xdut.sum) - v(vcm)
-wrdata linearity.dat v(out) sum_error
+wrdata linearity.dat v(code) v(out) sum_error
 .endc
 .end

@@ -38,7 +38,8 @@ its failing case, its severity, the fix and the test or run of this project that
      - blocks CI
      - CI injects six units open and at half value and two 10% off, and each run stops at BIST_FAIL
        or the verdict. ``make faults`` runs every unit.
-     - ``bist_faults`` and the CI wall time in the README. ``make faults`` has not been run yet.
+     - ``bist_faults`` and the CI wall time in the README; ``make faults`` (all 23 units, three kinds, three
+       corners) with its result in the README.
    * - R5
      - A 2 by 154 um unit gives 0.133 LSB sigma at the MSB, and ten samples pass only 55% of the time.
      - degrades dnl margin
@@ -150,6 +151,8 @@ its failing case, its severity, the fix and the test or run of this project that
    * - R20
      - The DC sweep fell into gmin stepping on two ss_cold samples and did not finish in 30 minutes.
      - blocks dnl, inl at ss_cold and CI time
-     - The cause was the first op-amp (an ideal amplifier in its place removed every fallback). The
-       sweep keeps its ramps in tenths of a code and counts its fallbacks.
-     - ``linearity`` over 10 samples at ss_cold prints ``solver_fallbacks``; the CI time in the README.
+     - The first op-amp was one cause (an ideal amplifier in its place removed every fallback); with the
+       offset-stabilized op-amp the fallbacks stayed, with no cause found. The 256 codes are now a
+       staircase in time, 2 us a code, sampled half a code after each edge.
+     - ``linearity`` over 10 samples at every corner prints ``solver_fallbacks`` (one a run, the first
+       operating point); the CI time in the README.

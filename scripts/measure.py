@@ -23,11 +23,21 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
-def integer_codes(sweep, out, tolerance=1e-6):
-    """The points of a finer sweep that fall on integer codes."""
-    sweep, out = np.asarray(sweep, float), np.asarray(out, float)
-    keep = np.abs(sweep - np.round(sweep)) < tolerance
-    return np.round(sweep[keep]), out[keep]
+def integer_codes(code, *vectors, near=0.05):
+    """Each vector at every whole code of a rising code scale, linearly interpolated; every whole code needs a
+    point within `near` of a code, so a coarse or broken run fails rather than giving an interpolated guess."""
+    code = np.asarray(code, float)
+    if len(code) < 2 or np.any(np.diff(code) < 0):
+        raise MeasureError("the code scale must rise")
+    if abs(code[0]) > near:
+        raise MeasureError(f"the code scale starts at {code[0]:g}, not at code 0")
+    wanted = np.arange(0, math.floor(code[-1] + 1e-9) + 1)
+    index = np.searchsorted(code, wanted)
+    after, before = code[np.minimum(index, len(code) - 1)], code[np.maximum(index - 1, 0)]
+    gap = np.minimum(np.abs(after - wanted), np.abs(before - wanted))
+    if np.any(gap > near):
+        raise MeasureError(f"no point within {near:g} of code {int(wanted[np.argmax(gap > near)])}")
+    return (wanted,) + tuple(np.interp(wanted, code, np.asarray(vector, float)) for vector in vectors)
 
 
 def transfer_errors(out):
@@ -172,8 +182,8 @@ def main(arguments):
         raise MeasureError("usage: measure.py linearity|step|bist FILE [LOG]")
     kind, path = arguments[0], arguments[1]
     if kind == "linearity":
-        sweep, (out, sum_error) = read_columns(path, 2)
-        codes, out = integer_codes(sweep, out)
+        _, (code, out, sum_error) = read_columns(path, 3)
+        codes, out, sum_error = integer_codes(code, out, sum_error)
         figures = linearity(codes, out)
         figures["sum_error_mv"] = float(np.max(np.abs(sum_error))) * 1e3
         if len(arguments) > 2:

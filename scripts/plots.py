@@ -31,8 +31,8 @@ def chosen_run(runs, bench, name):
 
 def linearity_plot(runs, folder):
     path = chosen_run(runs, "linearity", "linearity.dat")
-    sweep, (out, _) = measure.read_columns(path, 2)
-    codes, out = measure.integer_codes(sweep, out)
+    _, (code, out, _) = measure.read_columns(path, 3)
+    codes, out = measure.integer_codes(code, out)
     dnl, inl = measure.transfer_errors(out)
     figure, axes = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
     axes[0].plot(codes, out, ".", markersize=2)
@@ -42,7 +42,7 @@ def linearity_plot(runs, folder):
     axes[2].plot(codes, inl)
     axes[2].set_ylabel("INL (LSB)")
     axes[2].set_xlabel("code")
-    figure.suptitle(f"DC transfer, extracted ladder, run {path.parent.name}")
+    figure.suptitle(f"transfer, 2 us a code, extracted ladder, run {path.parent.name}")
     figure.tight_layout()
     figure.savefig(folder / "linearity_tt.png", dpi=80)
 

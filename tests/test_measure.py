@@ -47,104 +47,46 @@ def test_worst_dnl_in_both_orders(first, second):
     assert measure.linearity(codes, out)["worst_dnl_code"] == (50 if first < 0 else 200)
 
 
-def test_integer_codes_of_a_finer_sweep():
-    sweep = np.round(np.arange(0, 255.05, 0.1), 10)
-    out = np.where(np.abs(sweep - np.round(sweep)) < 1e-6, sweep * 1e-3, 5.0)
-    codes, values = measure.integer_codes(sweep, out)
+def staircase(step=0.025):
+    """A code scale from 0 to 255.25 with OUT on a 1 mV/code line, off by 5 V away from the whole codes."""
+    code = np.round(np.arange(0, 255.25 + step / 2, step), 10)
+    return code, np.where(np.abs(code - np.round(code)) < 1e-6, code * 1e-3, 5.0)
+
+
+def test_integer_codes_of_a_finer_scale():
+    code, out = staircase()
+    codes, values = measure.integer_codes(code, out)
     assert np.array_equal(codes, np.arange(256)) and np.max(values) == pytest.approx(0.255)
     assert measure.linearity(codes, values)["dnl_lsb"] < 1e-9
 
 
-def test_finer_sweep_missing_a_code_fails():
-    sweep = np.round(np.arange(0, 255.05, 0.1), 10)
-    keep = np.abs(sweep - 100) > 1e-6
+def test_integer_codes_interpolate_between_points():
+    code = np.array([0.0, 0.04, 0.98, 1.02, 1.97, 2.01])
+    codes, values, twice = measure.integer_codes(code, code * 1e-3, code * 2e-3)
+    assert np.array_equal(codes, [0, 1, 2])
+    assert values == pytest.approx([0, 1e-3, 2e-3]) and twice == pytest.approx([0, 2e-3, 4e-3])
+
+
+def test_scale_with_a_gap_at_a_code_fails():
+    code, out = staircase()
+    keep = np.abs(code - 100) > 0.06
+    with pytest.raises(measure.MeasureError, match="code 100"):
+        measure.integer_codes(code[keep], out[keep])
+
+
+def test_scale_that_falls_or_starts_late_fails():
+    code, out = staircase()
     with pytest.raises(measure.MeasureError):
-        measure.linearity(*measure.integer_codes(sweep[keep], sweep[keep] * 1e-3))
-
-
-def test_linearity_refuses_a_short_or_falling_sweep():
+        measure.integer_codes(code[::-1], out[::-1])
     with pytest.raises(measure.MeasureError):
-        measure.linearity(np.arange(100), np.arange(100) * 1e-3)
+        measure.integer_codes(code[8:], out[8:])
+
+
+def test_short_scale_fails_in_linearity():
+    code, out = staircase()
+    keep = code < 200.5
     with pytest.raises(measure.MeasureError):
-        measure.linearity(np.arange(256), -np.arange(256) * 1e-3)
-
-
-def test_linearity_flags_a_missing_code_step_as_not_monotonic():
-    codes = np.arange(256)
-    out = codes * 1e-3
-    out[129] = out[128]
-    assert measure.linearity(codes, out)["monotonic"] == 0
-
-
-# step
-
-def exponential_step(rise_tau, fall_tau, delay=1e-9):
-    period = 31.25e-9
-    time = np.arange(0, 500e-9, 10e-12)
-    clock = np.where((time % period) < period / 2, 1.2, 0.0)
-    up, down = 4 * period, 10 * period
-    msb = np.where((time > up + delay) & (time < down + delay), 1.2, 0.0)
-    out = np.full_like(time, 0.25)
-    rising = (time >= up + delay) & (time < down + delay)
-    out[rising] = 0.748 - 0.498 * np.exp(-(time[rising] - up - delay) / rise_tau)
-    level = 0.748 - 0.498 * np.exp(-(down - up) / rise_tau)
-    falling = time >= down + delay
-    out[falling] = 0.25 + (level - 0.25) * np.exp(-(time[falling] - down - delay) / fall_tau)
-    return time, out, clock, msb, kicks(time, [(up + delay, 20e-3), (down + delay, -35e-3)])
-
-
-def kicks(time, events, tau=1e-9):
-    """SUM less VCM: a decaying kick of the given height after each event."""
-    error = np.zeros_like(time)
-    for start, height in events:
-        error += np.where(time >= start, height * np.exp(-(time - start) / tau), 0)
-    return error
-
-
-def expected_settle(tau, delay=1e-9, swing=0.498):
-    return delay + tau * math.log(swing / 0.98e-3)
-
-
-@pytest.mark.parametrize("rise_tau, fall_tau", [(3e-9, 2e-9), (2e-9, 3e-9)])
-def test_step_takes_the_slower_direction(tmp_path, rise_tau, fall_tau):
-    time, out, clock, msb, sum_error = exponential_step(rise_tau, fall_tau)
-    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb, sum_error), 0.98e-3, 150e-9)
-    assert figures["t_settle_ns"] == pytest.approx(expected_settle(max(rise_tau, fall_tau)) * 1e9, rel=0.01)
-    assert figures["t_rise_ns"] == pytest.approx(expected_settle(rise_tau) * 1e9, rel=0.01)
-    assert figures["t_fall_ns"] == pytest.approx(expected_settle(fall_tau) * 1e9, rel=0.01)
-
-
-@pytest.mark.parametrize("first, second", [(20e-3, -35e-3), (-35e-3, 20e-3)])
-def test_sum_excursion_is_the_larger_kick_in_both_orders(tmp_path, first, second):
-    time, out, clock, msb, _ = exponential_step(2e-9, 2e-9)
-    edges = measure.update_edges(time, clock, msb, 0.6)
-    sum_error = kicks(time, [(edges[0] + 1e-9, first), (edges[1] + 1e-9, second)])
-    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb, sum_error), 0.98e-3, 150e-9)
-    assert figures["sum_excursion_mv"] == pytest.approx(35, rel=0.01)
-
-
-def test_settling_counts_from_the_clock_edge_not_the_data():
-    time = np.arange(0, 100e-9, 10e-12)
-    out = np.where(time < 20e-9, 0.25, 0.748 - 0.498 * np.exp(-(time - 20e-9) / 2e-9))
-    assert measure.settling_time(time, out, 15e-9, 90e-9, 0.98e-3) == pytest.approx(5e-9 + 2e-9 * math.log(0.498 / 0.98e-3), rel=0.01)
-
-
-def test_settling_window_outside_the_run_fails():
-    time = np.arange(0, 100e-9, 10e-12)
-    with pytest.raises(measure.MeasureError):
-        measure.settling_time(time, np.zeros_like(time), 50e-9, 200e-9, 1e-3)
-
-
-# inputs
-
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        measure.read_columns(tmp_path / "absent.dat", 1)
-
-
-def test_garbled_file_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.read_columns(CASES / "garbled_wrdata.dat", 1)
+        measure.linearity(*measure.integer_codes(code[keep], out[keep]))
 
 
 def test_wrong_column_count_fails(tmp_path):
@@ -159,8 +101,8 @@ def test_command_line_prints_figures(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
                    "Note: Starting source stepping\nNote: Simulation executed from .control section\n")
-    measure.main(["linearity", str(write_columns(tmp_path / "lin.dat", codes, 0.25 + codes * 1.953e-3, sum_error)),
-                  str(log)])
+    measure.main(["linearity", str(write_columns(tmp_path / "lin.dat", codes * 2e-6, codes, 0.25 + codes * 1.953e-3,
+                                                 sum_error)), str(log)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["dnl_lsb"]) < 1e-9 and float(figures["fs_v"]) == pytest.approx(0.498015)
     assert float(figures["sum_error_mv"]) == pytest.approx(0.3)

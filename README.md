@@ -104,6 +104,12 @@ margin_mv of the self-test is the least distance of OUT to a window's tap at the
 not the distance to the comparators' trip points: those differ from the taps by the comparator's offset,
 which the comparator bench measures over mismatch (rows comparator_offset_a and comparator_offset_b).
 
+`make faults` (every one of the 23 units of the ladder open, at half value and 10% low, at tt, ss_cold and
+ff_hot: 207 self-test runs on the schematic blocks with the extracted ladder, run on commit be36f82 with
+three workers) flagged every open unit and every unit at half value at all three corners (100%, rows
+bist_open and bist_half). Of the units 10% low, none was flagged at tt or ss_cold, and one of 23 (leg 7,
+4.35%) at ff_hot: the stretch row bist_ten stays missed.
+
 The plots below are from `make typical` at tt (no mismatch, 27 C): the DC sweep and the step with the
 extracted ladder, and a self-test.
 
@@ -182,11 +188,11 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job at typical: the 256-code DC sweep, the full-scale step and a self-test run, with plots in `doc/plots/`; a missed row is reported and the job goes on, a run that gives no value stops it |
+| `make typical` | the main job at typical: the 256-code staircase, the full-scale step and a self-test run, with plots in `doc/plots/`; a missed row is reported and the job goes on, a run that gives no value stops it |
 | `make check` | the tests: builds the logic and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (`.ci/run` calls it) |
 | `make layout` | draws the ladder into `build/layout/r2r_ladder.gds` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
-| `make mc` | the DC sweep over 100 mismatch samples at tt and at ff_hot, with its distribution, outside CI |
+| `make mc` | the 256-code staircase over 100 mismatch samples at tt and at ff_hot, with its distribution, outside CI |
 | `make faults` | every ladder unit open, at half value and 10% low, at each corner, outside CI |
 
 `.ci/run` installs the Python packages in `requirements.txt` and checks that ngspice, Icarus, Yosys,

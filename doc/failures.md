@@ -210,6 +210,31 @@ comparators or removing the test mirror (scratch copies of the deck) left the fa
 32 of sample 1 unchanged (9), so the cause lies in the op-amp's main path or in its interplay with the
 ladder at ss_cold. Not fixed; the sweep is back on the Sparse solver and the rows stay open.
 
+## DC sweep replaced by a code staircase
+
+The DC sweep of the offset-stabilized macro kept falling back to gmin stepping. At tt without mismatch,
+raising the DC iteration limit to 400 (itl2) still left five fallbacks in the first part of the sweep,
+so more Newton iterations alone do not help. Beside the fallbacks ngspice reported a singular matrix at
+an internal node of a rppd unit of the window tap string; the cause was not found further. Fix:
+`linearity` now runs a staircase in time, one code every 2 us, each bit switching half a code
+before the code is sampled, and the measurement interpolates OUT and SUM at every whole code from
+points at most 0.05 code away. Only the first operating point falls back to gmin stepping (one fallback
+a run). At tt without mismatch it gave DNL 0.0211 LSB and INL 0.0278 LSB against 0.0181 and 0.0233 LSB
+for the DC sweep of the same blocks, and SUM sat up to 11.5 uV from VCM against 2.0 uV: the nulling
+loop lags the slow ramp of OUT. While that lag builds up over the first 20 codes the INL drifts by about
+0.015 LSB, and DNL shows a code-to-code ripple of about 0.004 LSB that the DC sweep does not. A sample
+takes 7 to 10 minutes with eight runs on eight cores, against 1.5 to 3.5 minutes for a DC sweep that
+converged, but every ss_cold sample now finishes: all ten gave DNL 0.023 to 0.300 LSB and INL 0.032 to
+0.170 LSB in a first run. In that first run, with 5 ns edges, 3 of the 33 runs (tt samples 9 and 10,
+ff_hot sample 8) stopped on a timestep too small, each 1 to 1.5 ns into an edge where D5 rises and D4 to
+D0 fall (codes 159 to 160 and 223 to 224). A shunt of 1 TOhm at every node or a gmin of 1e-11 did not
+help ff_hot sample 8. Trapezoidal integration ran all three through, but at tt samples 1, 4 and 6 it
+moved single codes by up to 140 uV (0.07 LSB) from gear's values, so it was not kept. 2 ns edges ran
+ff_hot sample 8 and tt sample 10 through, and the staircase now switches its bits in 2 ns. A second run
+of all 33 (`signoff sim` of the bench alone, 8 cores, 35 minutes) finished every one, with figures equal
+to those of the 5 ns edges within 1e-5 LSB where both finished: DNL up to 0.378 LSB and INL up to
+0.207 LSB (ff_hot sample 1).
+
 ## Planted Rf fault lost with the drawn ladder
 
 The first full run of the drawn ladder failed its planted circuit fault: the patch that draws Rf as

@@ -89,6 +89,91 @@ def test_short_scale_fails_in_linearity():
         measure.linearity(*measure.integer_codes(code[keep], out[keep]))
 
 
+def test_linearity_refuses_a_short_or_falling_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(np.arange(100), np.arange(100) * 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(np.arange(256), -np.arange(256) * 1e-3)
+
+
+def test_linearity_flags_a_missing_code_step_as_not_monotonic():
+    codes = np.arange(256)
+    out = codes * 1e-3
+    out[129] = out[128]
+    assert measure.linearity(codes, out)["monotonic"] == 0
+
+
+# step
+
+def exponential_step(rise_tau, fall_tau, delay=1e-9):
+    period = 31.25e-9
+    time = np.arange(0, 500e-9, 10e-12)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    up, down = 4 * period, 10 * period
+    msb = np.where((time > up + delay) & (time < down + delay), 1.2, 0.0)
+    out = np.full_like(time, 0.25)
+    rising = (time >= up + delay) & (time < down + delay)
+    out[rising] = 0.748 - 0.498 * np.exp(-(time[rising] - up - delay) / rise_tau)
+    level = 0.748 - 0.498 * np.exp(-(down - up) / rise_tau)
+    falling = time >= down + delay
+    out[falling] = 0.25 + (level - 0.25) * np.exp(-(time[falling] - down - delay) / fall_tau)
+    return time, out, clock, msb, kicks(time, [(up + delay, 20e-3), (down + delay, -35e-3)])
+
+
+def kicks(time, events, tau=1e-9):
+    """SUM less VCM: a decaying kick of the given height after each event."""
+    error = np.zeros_like(time)
+    for start, height in events:
+        error += np.where(time >= start, height * np.exp(-(time - start) / tau), 0)
+    return error
+
+
+def expected_settle(tau, delay=1e-9, swing=0.498):
+    return delay + tau * math.log(swing / 0.98e-3)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(3e-9, 2e-9), (2e-9, 3e-9)])
+def test_step_takes_the_slower_direction(tmp_path, rise_tau, fall_tau):
+    time, out, clock, msb, sum_error = exponential_step(rise_tau, fall_tau)
+    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb, sum_error), 0.98e-3, 150e-9)
+    assert figures["t_settle_ns"] == pytest.approx(expected_settle(max(rise_tau, fall_tau)) * 1e9, rel=0.01)
+    assert figures["t_rise_ns"] == pytest.approx(expected_settle(rise_tau) * 1e9, rel=0.01)
+    assert figures["t_fall_ns"] == pytest.approx(expected_settle(fall_tau) * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(20e-3, -35e-3), (-35e-3, 20e-3)])
+def test_sum_excursion_is_the_larger_kick_in_both_orders(tmp_path, first, second):
+    time, out, clock, msb, _ = exponential_step(2e-9, 2e-9)
+    edges = measure.update_edges(time, clock, msb, 0.6)
+    sum_error = kicks(time, [(edges[0] + 1e-9, first), (edges[1] + 1e-9, second)])
+    figures = measure.step(write_columns(tmp_path / "step.dat", time, out, clock, msb, sum_error), 0.98e-3, 150e-9)
+    assert figures["sum_excursion_mv"] == pytest.approx(35, rel=0.01)
+
+
+def test_settling_counts_from_the_clock_edge_not_the_data():
+    time = np.arange(0, 100e-9, 10e-12)
+    out = np.where(time < 20e-9, 0.25, 0.748 - 0.498 * np.exp(-(time - 20e-9) / 2e-9))
+    assert measure.settling_time(time, out, 15e-9, 90e-9, 0.98e-3) == pytest.approx(5e-9 + 2e-9 * math.log(0.498 / 0.98e-3), rel=0.01)
+
+
+def test_settling_window_outside_the_run_fails():
+    time = np.arange(0, 100e-9, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.zeros_like(time), 50e-9, 200e-9, 1e-3)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.dat", 1)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(CASES / "garbled_wrdata.dat", 1)
+
+
 def test_wrong_column_count_fails(tmp_path):
     time = np.arange(10.0)
     with pytest.raises(measure.MeasureError):

@@ -242,3 +242,24 @@ one R edited the ladder's schematic, which no longer applied after the switches 
 which the macro's benches no longer simulate since they take the extracted ladder. Fix: the slip is now
 made in the layout script (the second feedback unit drawn from F to OUT instead of G, so Rf is R in normal operation),
 and the fault rebuilds the layout before its run.
+
+## Sign-off run over its time aim
+
+The CI run of ee7d453 took 71 minutes of wall time and 496 minutes of user CPU time on eight cores,
+against 30 and 200 minutes. In the next CI run (021200a) the benches spent, summed over their runs, 178
+minutes in the code staircases, 61 in the self-tests and 37 in the loop bench, and the planted-unit
+self-tests took 12 to 14 minutes a corner on two workers. ngspice's own account (`rusage all`) of a
+staircase run at tt showed 40% of the time in factoring the matrix and half in evaluating the devices.
+First fix: the KLU solver in place of Sparse for every bench of the macro. On the same decks it gave the
+same figures (staircase OUT within 0.00002 LSB at tt, phase margins, settling, self-test margin, wake-up
+time and supply current equal to the printed digits) with the same iterations, and cut a staircase from
+8.3 to about 4.4 minutes and a full-scale step from 132 to 63 s; the self-test run, which spends 80% of
+its time in the devices, gained less. Second fix: the staircase at a relative tolerance of 1e-3, which
+halves its Newton iterations again. All 33 staircases of the three corners ran through and moved OUT at
+the whole codes by at most 0.00016 LSB against the Sparse runs of the sign-off tolerance. A step of at
+most 500 ns (a quarter code) in place of 100 ns saves a further 15% of the points, but with the looser
+tolerance the ss_cold run stopped on a timestep too small at the code 4 to 5 edge, and so did 200 ns;
+the staircase keeps 100 ns. The loop bench stays slow: each of its 77 operating points starts from zero,
+meets a singular matrix at an internal node of the op-amp's PSP103 transistors (the noise node NOI) and
+falls back to gmin stepping, some 580 Newton iterations each. A shunt of 1 TOhm at every node removes
+the singular matrix but not the fallback, nor does an iteration limit of 500.

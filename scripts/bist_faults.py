@@ -119,7 +119,7 @@ def run_fault(folder, header, netlist, unit, kind):
     deck.write_text(f"* fault {kind} on {unit}\n.include {header}\n.include {name}.cells.spice\n{bench_body()}\n")
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=3600)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     try:
         return unit, kind, verdict(log.read_text(errors="replace"), done.returncode)
     except FaultError as error:
@@ -161,6 +161,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (FaultError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (FaultError, KeyError, OSError) as error:
         print(f"bist_faults: {error}", file=sys.stderr)
         sys.exit(1)

@@ -263,3 +263,8 @@ the staircase keeps 100 ns. The loop bench stays slow: each of its 77 operating 
 meets a singular matrix at an internal node of the op-amp's PSP103 transistors (the noise node NOI) and
 falls back to gmin stepping, some 580 Newton iterations each. A shunt of 1 TOhm at every node removes
 the singular matrix but not the fallback, nor does an iteration limit of 500.
+
+The same fallback is the staircase's one at its first operating point. Node sets at 46 nodes of the
+op-amp and the test mirror, taken from the tt solution, let Newton converge directly at tt (34
+iterations against about 650) but not at ff_hot or ss_cold. Dropping one node at a time showed 11 of
+them each needed at tt, and those 11 alone did not converge there; no node set was kept.

@@ -113,6 +113,24 @@ three workers) flagged every open unit and every unit at half value at all three
 bist_open and bist_half). Of the units 10% low, none was flagged at tt or ss_cold, and one of 23 (leg 7,
 4.35%) at ff_hot: the stretch row bist_ten stays missed.
 
+`make mc` (the code staircase over 100 mismatch samples at tt and at ff_hot, the corner with the largest
+DNL in CI; 202 runs on commit 7a14976, 82 minutes on 8 cores) finished every run. Its distribution, as
+`scripts/mc_summary.py` printed it from that run's values:
+
+| row | corner | samples | mean | sigma | median | worst | worst sample |
+|---|---|---|---|---|---|---|---|
+| dnl | ff_hot | 100 | 0.214 | 0.081 | 0.216 | 0.378 | ff_hot sample 1 |
+| dnl | tt | 100 | 0.107 | 0.056 | 0.097 | 0.288 | tt sample 60 |
+| inl | ff_hot | 100 | 0.155 | 0.048 | 0.154 | 0.279 | ff_hot sample 31 |
+| inl | tt | 100 | 0.094 | 0.039 | 0.090 | 0.207 | tt sample 31 |
+
+Every sample meets the DNL and INL rows (at most 0.5 and 1 LSB). Eight of the 100 ff_hot samples are over
+the design aim of 0.35 LSB of DNL, the worst 0.378 LSB (sample 1, as in CI); none at tt is over 0.3 LSB.
+Five of the 200 samples hold SUM more than 0.2 mV from VCM at some code (0.211 mV at tt sample 31; 0.226
+to 0.303 mV at ff_hot samples 12, 31, 84 and 91), over the 0.2 mV that review finding R10 asks of the
+worst of 10 samples. Each run fell back to gmin stepping at its first operating point only; ff_hot
+sample 6 needed source stepping there.
+
 The plots below are from the tt runs without mismatch (27 C) of the same CI run, drawn by
 `scripts/plots.py` (which `make typical` also runs): the staircase and the step with the extracted
 ladder, and a self-test.

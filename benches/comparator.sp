@@ -31,6 +31,9 @@ XWINDOW VDD 0 VCM IN TR IB_WC WSEL1 WSEL0 A B window_comp
 XLA A 0 cparasitic c=10f
 XLB B 0 cparasitic c=10f
 
+* Sparse: with KLU four ss_cold samples reached an operating point only by the transient fallback
+.option sparse
+
 .control
 save v(a) v(b) v(vdd) v(supply) v(xwindow.ref_a) v(xwindow.ref_b)
 op

@@ -268,3 +268,11 @@ The same fallback is the staircase's one at its first operating point. Node sets
 op-amp and the test mirror, taken from the tt solution, let Newton converge directly at tt (34
 iterations against about 650) but not at ff_hot or ss_cold. Dropping one node at a time showed 11 of
 them each needed at tt, and those 11 alone did not converge there; no node set was kept.
+
+In the first CI run on KLU (commit c5d07bc, 2069 s of wall time and 14785 s of user CPU time) four
+ss_cold samples of the comparator bench (4, 5, 8 and 10) reached an operating point only through
+ngspice's transient fallback, after both gmin steppings and source stepping had failed; on Sparse none
+did. Their trip points stayed within 4 uV of the Sparse run, but a transient operating point can leave
+a latch unsettled, so the comparator bench sets Sparse for itself; at ss_cold it then gave the Sparse
+figures again (offset sigmas 1.212503 and 1.482653 mV, delays 29.83 to 30.157 ns) with no fallback of
+that kind.

@@ -276,3 +276,22 @@ did. Their trip points stayed within 4 uV of the Sparse run, but a transient ope
 a latch unsettled, so the comparator bench sets Sparse for itself; at ss_cold it then gave the Sparse
 figures again (offset sigmas 1.212503 and 1.482653 mV, delays 29.83 to 30.157 ns) with no fallback of
 that kind.
+
+## Switch charge at SUM in the full-scale step (attempts 1 to 3 of 3)
+
+Run for each: `signoff sim signoff/cosmatch.toml step --corner tt --at temp=27 --schematic` on a scratch
+copy whose circuits/r2r_ladder.spice carried the change (the schematic ladder, so C_SUM is smaller than
+the extracted one's). Unchanged, SUM rose by 95.2 mV about 1.3 ns after the rising step's clock edge and
+fell by 90.9 mV on the falling step, each at the instant the legs switch: the sign follows the SUM-side
+switches' gates, so it is their charge, not the ladder current, that makes the peak. Attempt 1: drivers
+four times weaker on the rising and two times on the falling gate edge (pull-up 0.5 um, pull-down 0.15
+um): 103.9 mV at worst, on the falling step (83.7 mV on the rising), and the step settled 2.3 ns later.
+Attempt 2: a dummy NMOS on the bus side of every switch, source and drain shorted, its gate on the
+driver's input so that it turns off as the switch turns on: at half the switch's width the kick reversed
+(106.1 mV, negative), at a quarter 67.5 mV and at a sixth 76.1 mV. The dummy's gate moves one inverter
+delay (about 50 ps) before the switch's, so the two charges reach SUM as a doublet that the op-amp
+cannot follow, and its peak stays at one of the halves. Attempt 3: the weaker drivers with half-width
+dummies: 128.9 mV. Each figure is the larger excursion of the two steps. None was kept, and the row
+stays open at 70 to 100 mV. Not tried: each dummy driven by its partner switch's gate, which moves on
+the same edge; any dummy adds gate leakage at SUM, which would move the leakage and Ron balance of the
+ladder at ff_hot.

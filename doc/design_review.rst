@@ -155,8 +155,9 @@ its failing case, its severity, the fix and the test or run of this project that
      - The first op-amp was one cause (an ideal amplifier in its place removed every fallback); with the
        offset-stabilized op-amp the fallbacks stayed, with no cause found. The 256 codes are now a
        staircase in time, 2 us a code, sampled half a code after each edge. Every bench of the macro
-       runs on the KLU solver and the staircase at a relative tolerance of 1e-3, which give the same
-       figures in about a third of the time. The one fallback left, at the first operating point, starts
+       but the comparator's runs on the KLU solver and the staircase at a relative tolerance of 1e-3,
+       which give the same figures in about a third of the time. The one fallback left, at the first operating point, starts
        at a singular matrix at the noise node of the op-amp's PSP103 transistors.
-     - ``linearity`` over 10 samples at every corner prints ``solver_fallbacks`` (one a run, the first
-       operating point); the CI time in the README.
+     - ``linearity`` over 10 samples at every corner prints ``solver_fallbacks`` (all at the first
+       operating point: one a run, three at ff_hot sample 6, which needs source stepping); the CI time
+       in the README.

@@ -132,10 +132,10 @@ Every sample meets the DNL and INL rows (at most 0.5 and 1 LSB). Eight of the 10
 the design aim of 0.35 LSB of DNL, the worst 0.378 LSB (sample 1, as in CI); none at tt is over 0.3 LSB.
 Five of the 200 samples hold SUM more than 0.2 mV from VCM at some code (0.211 mV at tt sample 31; 0.226
 to 0.303 mV at ff_hot samples 12, 31, 84 and 91), over the 0.2 mV that review finding R10 asks of the
-worst of 10 samples. Each run fell back to gmin stepping at its first operating point only; ff_hot
-sample 6 needed source stepping there.
+worst of 10 samples. In every one of the 202 logs each fallback to gmin or source stepping comes before
+the first transient point, at the first operating point; ff_hot sample 6 needed source stepping there.
 
-The plots below are from the tt runs without mismatch (27 C) of the same CI run, drawn by
+The plots below are from the tt runs without mismatch (27 C) of the CI run of a8eff64, drawn by
 `scripts/plots.py` (which `make typical` also runs): the staircase and the step with the extracted
 ladder, and a self-test.
 

@@ -101,7 +101,7 @@ macro (every failing item is listed in `signoff/pending`, with the parts of the 
 not built yet) and in SIGNOFF PASS for the drawn ladder. That CI run (`bash .ci/run`, both
 configurations) took 1958 s (33 minutes) of wall time and 13591 s (227 minutes) of user CPU time on
 8 cores, over the aims of 30 minutes and 200 CPU minutes (the CI run of ee7d453, before the move to KLU,
-took 71 and 496 minutes).
+took 71 and 496 minutes; the CI run of 844522c, with the same benches, took 37 and 261 minutes).
 
 The op-amp's nulling loop needs at most 30.5 us (25.0 us at ff_hot, 28.7 us at tt, 30.5 us at ss_cold) to bring SUM within 0.2 mV of VCM from either clamp of its
 integrator (row null_wakeup, from `null_startup` in the same run). A self-test, or a conversion that

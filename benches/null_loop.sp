@@ -16,35 +16,7 @@ RD3 code_source D3 50
 RD2 code_source D2 50
 RD1 code_source D1 50
 RD0 code_source D0 50
-VHIGH high_source 0 {vdd}
-RHA7 high_source HA7 50
-RHA6 high_source HA6 50
-RHA5 high_source HA5 50
-RHA4 high_source HA4 50
-RHA3 high_source HA3 50
-RHA2 high_source HA2 50
-RHA1 high_source HA1 50
-RHB7 high_source HB7 50
-RHB6 high_source HB6 50
-RHB5 high_source HB5 50
-RHB4 high_source HB4 50
-RHB3 high_source HB3 50
-RHB2 high_source HB2 50
-RHB1 high_source HB1 50
-RDUMP high_source DUMP 50
-VLOW low_source 0 0
-RTERM low_source TERM 50
-RTEN low_source TEN 50
-RINJ7 low_source INJ7 50
-RINJ6 low_source INJ6 50
-RINJ5 low_source INJ5 50
-RINJ4 low_source INJ4 50
-RINJ3 low_source INJ3 50
-RINJ2 low_source INJ2 50
-RINJ1 low_source INJ1 50
-RINJ0 low_source INJ0 50
-RWSEL1 low_source WSEL1 50
-RWSEL0 low_source WSEL0 50
+.include normal_operation.spice
 
 * impedance method at the integrator output: the loop gain is T = Zkilled/Zclosed - 1. The
 * capacitor across the nulling amplifier's inputs kills the loop for ac only, so both runs share
@@ -53,13 +25,13 @@ Iinject 0 xdut.xopamp.int2 dc 0 ac 1
 Ckill xdut.xopamp.nulln xdut.xopamp.nullp 1e-18
 
 .control
-save v(xdut.xopamp.int2) v(out) v(high_source)
+save v(xdut.xopamp.int2) v(out) v(high)
 set bad = 0
 set worst_pm = 1000
 set ugf_low = 1e30
 set ugf_high = 0
 op
-let high = v(high_source)
+let high = v(high)
 set high = $&high
 foreach code 0 255
   let level = $high*$code/255

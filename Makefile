@@ -21,7 +21,7 @@ check: test layout
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the main job at typical: the code staircase, full-scale step and a self-test, with plots
-typical: rtl
+typical: rtl layout
 	rm -f build/typical/*.log
 	scripts/sim_bench.sh build/typical/linearity.log linearity --corner tt --samples 0
 	scripts/sim_bench.sh build/typical/step.log step --corner tt
@@ -30,7 +30,7 @@ typical: rtl
 	@echo "rows missed at tt:"; grep -h "^row .*, missed" build/typical/*.log || echo "none"
 
 # every ladder unit, fault kind and corner, outside CI
-faults: rtl
+faults: rtl layout
 	for corner in tt ss_cold ff_hot; do \
 	  FAULT_SET=all scripts/sim_bench.sh build/faults/$$corner.log bist_faults --corner $$corner \
 	    --out build/faults/$$corner || exit 1; \
@@ -39,7 +39,7 @@ faults: rtl
 
 # the code staircase over 100 mismatch samples at tt and at the worst corner, outside CI
 MC_CORNER ?= ff_hot
-mc: rtl
+mc: rtl layout
 	for corner in tt $(MC_CORNER); do \
 	  scripts/sim_bench.sh build/mc/$$corner.log linearity --corner $$corner --samples 100 --out build/mc/$$corner || exit 1; \
 	done

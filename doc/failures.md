@@ -149,6 +149,22 @@ With the Miller capacitor returned to the second stage's gate, the second pole s
 0.75 GHz. Returning it through the cascode at the fold node leaves the driver's gate with its own
 capacitance only and gives 0.93 GHz at tt, 0.89 to 0.96 GHz over the corners, still short of 1 GHz.
 
+## Op-amp second pole with a lead in the fold's mirror (attempt 3 of 3)
+
+In the op-amp testbench at tt the main path's phase reaches -135 deg at 0.93 GHz through a pole pair
+near 1.2 to 1.3 GHz with a damping of about 0.5, read from a rational fit of the loop gain (about 10%
+error). The driver (7.4 mS) sets it against STAGE1 (about 0.10 pF, of which the driver's gate is 74 fF
+with 22 fF to OUT) and OUT (about 1.7 pF), and the nulling resistor's zero sits near 0.8 GHz. The half
+of the signal that passes the fold's mirror reaches STAGE1 about 50 deg late. In scratch copies of the
+bench at ss and 85 C, 20 fF less on STAGE1 gave 10% more, and twice the output stage's current gave
+only 0.96 GHz, over the op-amp's 1.6 mA. The attempt put a 110 fF capacitor from TOPN to VDD, so the
+mirror leads above about 1 GHz. Run with `signoff sim` of the op-amp block bench at tt, ss_cold, ff_hot
+and ss at 85 C (a scratch configuration) and at the four crossings, it lifted the second pole to 1.01
+to 1.27 GHz at every corner. GBW stayed at 0.72 GHz at ss and 85 C, and the gain margin fell from 9.7
+to 13.1 dB to between -1.5 and 7.1 dB, negative at ss, 1.32 V and -40 C, because the lead raises the
+loop gain where the phase passes -180 deg. At 11.5 um the code-255 step became a limit cycle. Not
+kept; the budget stays unmet. The macro benches were not run on it.
+
 ## Op-amp main-path gain (attempts 1 to 3 of 3)
 
 The main path gives 56.5 to 57.5 dB at tt, 52.1 dB at ss_cold, 49.7 dB at ff_hot and about 46 dB at

@@ -135,9 +135,11 @@ its failing case, its severity, the fix and the test or run of this project that
    * - R17
      - The DNL budget had no room for the worst of 10 samples, with 0.35 LSB of switch leakage at ff_hot.
      - blocks dnl
-     - Switches of 8.5 um, where Ron at ss_cold and gate leakage at ff_hot cost about the same
-       (0.175 and 0.177 LSB without mismatch); mismatch budgeted at 2 sigma.
-     - ``ladder`` in the configuration of the drawn ladder; ``linearity`` over 10 samples; ``make mc``.
+     - Switches of 8 um, and an msb leg with wider bus switches and a series switch at N7, so its Ron
+       follows the horizontal 7 pair's; Ron and gate leakage then cost at most 0.126 LSB without
+       mismatch (ff_wcs); mismatch budgeted at 2 sigma.
+     - ``ladder`` in the configuration of the drawn ladder and at the crossings; ``linearity`` over 10
+       samples; ``make mc``.
    * - R18
      - At 500 MHz and a 1 GHz second pole the code-255 step needs 18.4 ns of linear settling.
      - blocks settling

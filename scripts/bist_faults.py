@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # every unit of the ladder by the nets at its two ends; FAULT_SET=all runs them all outside CI
-EVERY_UNIT = {f"leg {j}": (f"N{j}", f"L{j}") for j in range(8)} | {"terminator": ("N0", "LT")} | {
+# the msb leg meets N7 through its series switch, at NL7
+EVERY_UNIT = {f"leg {j}": (f"N{j}" if j < 7 else "NL7", f"L{j}") for j in range(8)} | {"terminator": ("N0", "LT")} | {
     f"half {half} of branch {j}-{j - 1}": (f"N{j}", f"M{half.upper()}{j}") for j in range(7, 0, -1) for half in "ab"}
 
 UNITS = ("leg 7", "leg 4", "leg 0", "terminator", "half a of branch 7-6", "half b of branch 1-0")

@@ -31,17 +31,17 @@ def test_ten_percent_puts_nine_units_in_parallel():
 
 
 def test_ten_percent_on_an_extracted_unit_in_metres():
-    extracted = ".subckt r2r_ladder VDD VSS\nX0 n1 l1 VSS rppd l=0.193m w=2.5u b=0\nX1 n7 l7 VSS rppd l=0.193m w=2.5u b=0\n.ends\n"
+    extracted = ".subckt r2r_ladder VDD VSS\nX0 n1 l1 VSS rppd l=0.193m w=2.5u b=0\nX1 nl7 l7 VSS rppd l=0.193m w=2.5u b=0\n.ends\n"
     added, removed = changed_lines(extracted, bist_faults.plant(extracted, "leg 7", "ten"))
-    assert removed == [] and added == ["X1_fault n7 l7 VSS rppd l=1737u w=2.5u b=0"]
+    assert removed == [] and added == ["X1_fault nl7 l7 VSS rppd l=1737u w=2.5u b=0"]
     added, removed = changed_lines(extracted, bist_faults.plant(extracted, "leg 1", "open"))
     assert removed == ["X0 n1 l1 VSS rppd l=0.193m w=2.5u b=0"] and added == ["X0 n1 fault_open VSS rppd l=0.193m w=2.5u b=0"]
 
 
 def test_unit_found_with_its_nets_in_either_order():
-    swapped = LADDER.replace("XRL7 N7 L7 VSS", "XRL7 L7 N7 VSS")
+    swapped = LADDER.replace("XRL7 NL7 L7 VSS", "XRL7 L7 NL7 VSS")
     added, removed = changed_lines(swapped, bist_faults.plant(swapped, "leg 7", "open"))
-    assert removed == ["XRL7 L7 N7 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL7 fault_open N7 VSS rppd w=2.5u l=193u b=0"]
+    assert removed == ["XRL7 L7 NL7 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL7 fault_open NL7 VSS rppd w=2.5u l=193u b=0"]
 
 
 def test_missing_or_doubled_unit_fails():

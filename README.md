@@ -149,7 +149,7 @@ In normal operation the ladder's top node is tied to VREFN (0 V) and each 2R leg
 summing node SUM (bit high) or to VCM (bit low). Both ends of every leg sit at 0.25 V, so the ladder
 draws a constant 25 uA, and the op-amp returns the part that leaves SUM through Rf (one 2R unit):
 OUT = VCM + VCM (Rf/R) D/256. Every horizontal R is two 2R units in parallel, each with its own NMOS
-switch, and every conducting path is one unit plus one switch, so the gain and linearity rest on unit
+switch, and every conducting path is one unit and its switches, so the gain and linearity rest on unit
 ratios. D_IN is registered on the rising edge of CLK and reaches the switch drivers 1 ns later in the
 simulation model of the logic.
 
@@ -186,9 +186,13 @@ flag.
 The ladder and its switches are drawn by `layout/r2r_ladder.py`, one klayout.db script that places the
 kit's PCells and draws every wire. The 25 units, Rf and the second feedback unit form one array of 27
 units at a 6 um pitch with a dummy at each end, the MSB leg at the centre with Rf and the test unit
-beside it, and each pair of horizontal halves mirrored about the centre. Each unit's switches sit under
-it, with the drivers to the left, and Cf lies under the feedback switches. The layout is DRC clean in the
-kit's KLayout deck and matches the schematic in LVS (237 devices); `signoff/r2r_ladder.toml` holds the
+beside it, and each pair of horizontal halves mirrored about the centre. The switches that join a unit
+to SUM (legs, terminator and feedback) sit with their drivers in a row above the array, in the order of
+their units, with SUM and VCM on TopMetal1 straps along the row and Cf at its end, so the nets between a
+unit and SUM stay a few micrometres long. The horizontal, reference and injection switches sit in a row
+below the array, and the supplies and TEN reach the upper row along the left edge. The extracted ladder
+puts 0.74 pF on SUM at code 255 and 0.20 pF at code 0, read at 100 MHz. The layout is DRC clean in the
+kit's KLayout deck and matches the schematic in LVS (240 devices); `signoff/r2r_ladder.toml` holds the
 drawn ladder to its own DNL row with SUM held at VCM by the bench.
 
 ![layout of the ladder](doc/plots/r2r_ladder_layout.png)
@@ -197,7 +201,8 @@ drawn ladder to its own DNL row with SUM held at VCM by the bench.
 
 | item | architecture | built | reason |
 |---|---|---|---|
-| leg switch | Ron about 1% of 2R at ss_cold | 8.5 um, about 1.2% | Ron at ss_cold and gate leakage at ff_hot then cost about the same, 0.175 and 0.177 LSB of DNL without mismatch (see Design failures) |
+| leg switch | Ron about 1% of 2R at ss_cold | 8 um, 1.17% | keeps C_SUM at 0.74 pF at code 255; Ron and gate leakage then cost at most 0.126 LSB of DNL without mismatch, at ff_wcs (see Design failures) |
+| msb leg | one unit and its two switches | bus switches of 1.5 times the width and a series switch at N7 | its Ron then follows that of the horizontal 7 pair over the corners, which took the error at ss_bcs from 0.212 to 0.082 LSB |
 | op-amp main path | A0 at least 68 dB, second pole at least 1 GHz | 50 to 58 dB, 0.89 to 0.96 GHz | short-channel devices at 1.08 V; the nulling loop removes the DC error (see Design failures) |
 | nulling correction | into the fold nodes | into the top nodes of the fold | at the fold nodes the correction pair's tails had no headroom at ss_cold |
 | test current dump | switch to VCM | switch and a 10 kOhm rppd to VCM | TI then rests near a ladder node's voltage, so a step does not start with a 75 mV jump |

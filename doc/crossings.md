@@ -21,8 +21,10 @@ outside the three sign-off corners: ff_low (ff, 1.08 V, 85 C), ss_high (ss, 1.32
 | window_comp_block | window logic errors | 0 | 0 | 0 | 0 | 0 |
 | window_comp_block | input capacitance, largest (fF) | 131 | 141 | 135 | 137 | at most 150 |
 | comparator | decision delay at 3 mV (ns) | 27.0 | 29.4 | 25.6 | 31.0 | at most 40 |
-| ladder | DNL of the ladder alone (LSB) | 0.025 | 0.023 | 0.212 | 0.195 | switches at most 0.2 |
+| ladder | DNL of the ladder alone (LSB) | 0.025 | 0.023 | 0.082 | 0.126 | switches at most 0.2 |
 
 Every block works at every crossing. Three budgets of the op-amp's main path are missed there as at
-the sign-off corners (GBW at ff_wcs, the second pole, A0), and the ladder's switches cost 0.212 LSB at
-ss_bcs, over their 0.2 LSB share of the DNL budget. These stand in `signoff/pending`.
+the sign-off corners (GBW at ff_wcs, the second pole, A0), and these stand in `signoff/pending`. The
+ladder row was run again after the msb leg got its series switch and the switches went to 8 um (see
+Design failures). Before that the switches cost 0.212 LSB at ss_bcs and 0.195 LSB at ff_wcs, over their
+0.2 LSB share of the DNL budget.

@@ -344,3 +344,51 @@ the ff corners is 0.128 V (0.15 V), and the test current's error 100 ns after a 
 tt (0.27%), 1.30 to 1.36% at the ff corners (1.41 to 1.48%) and 0.06% at ss_cold and ss_high as before.
 The fault-free self-test passes at 34 clocks with margins of 11.39 mV at tt (11.44 mV), 12.29 mV at
 ss_cold (12.22 mV) and 10.17 mV at ff_hot (8.58 mV).
+
+## Ladder switch balance and C_SUM (attempts 1 to 3 of 3)
+
+With 8.5 um switches the ladder bench gave 0.175 LSB at ss_cold and 0.173 LSB at ff_hot on the drawn
+ladder, and 0.212 LSB at ss_bcs and 0.195 LSB at ff_wcs on the schematic, all without mismatch, against
+the switches' 0.2 LSB share of the DNL budget. The extracted ladder put 0.887 pF on SUM at code 255 and
+0.246 pF at code 0, against 0.75 and 0.25 pF. C_SUM is read at tt and 100 MHz with an AC source on SUM
+and every other port held as in the ladder bench, as the imaginary part of the admittance at SUM less
+that of the drawn Cf (117.6 fF). Leaving out all capacitance to OUT reads up to 0.016 pF lower.
+
+The error was split with a copy of the models in which chosen switches have no gate current. At ff_wcs
+Ron gave 0.042 LSB, the gate current of the SUM-side switches 0.052 LSB (it reaches SUM in proportion to
+the number of high bits), that of the horizontal switches 0.101 LSB, and the VCM-side, reference and
+feedback switches nothing. At ss the msb is light because the horizontal 7 switches, at 0.125 V, keep
+more of their drive in the cold than the leg switches at 0.25 V (185 against 237 Ohm at ss_bcs). A
+linear model fitted to these runs put the best choice of leg width and horizontal sizing at about 0.198
+LSB at both extremes, so sizing alone left no margin.
+
+Attempt 1: the msb leg got bus switches of 1.5 times the width and a series switch at N7, whose source
+sits near 0 V. Its Ron then follows half that of a horizontal 7 switch plus half that of a leg switch
+within 4 Ohm at tt, ss_cold and ff_hot, which the split of current between the msb and the rest of the
+ladder needs. A single leg switch was 26 Ohm high at ss_cold. The VCM-side switches also turn their
+narrow drain to the leg, the leg nets were moved next to SUM and VCM in the track stack, and the SUM
+track was narrowed to 0.6 um under its strap. DNL was 0.024, 0.063 and 0.112 LSB at tt, ss_cold and
+ff_hot (`signoff sim signoff/r2r_ladder.toml ladder --corner C --samples 0`) and 0.025, 0.023, 0.077
+and 0.133 LSB at ff_low, ss_high, ss_bcs and ff_wcs (`signoff sim crossings/cosmatch_crossings.toml
+ladder --corner C`). C_SUM only fell to 0.848 pF (0.249 pF at code 0), because every leg net still
+crossed the track stack between the switch row and the array.
+
+Attempt 2: the switches that join a unit to SUM (legs, terminator and feedback) moved with their
+drivers to a row above the array, in the order of their units, with the SUM and VCM straps along it and
+Cf at its end. Their units were turned over so that the end on a switch faces that row, and along the
+switches SUM runs on its strap alone. A leg net now carries about 8 fF of wiring instead of 20 fF. C_SUM
+fell to 0.751 pF at code 255 and 0.205 pF at code 0, and the DNL was that of attempt 1.
+
+Attempt 3: the leg and terminator switches went from 8.5 to 8 um, and the horizontal switches, the msb
+leg's bus switches (12 um) and its series switch (13.56 um) were scaled with them. Leg Ron at ss_cold is
+now 255 Ohm, 1.17% of 2R (237 Ohm and 1.09% before). DNL was 0.024, 0.068 and 0.106 LSB at tt, ss_cold
+and ff_hot and 0.025, 0.023, 0.082 and 0.126 LSB at ff_low, ss_high, ss_bcs and ff_wcs. C_SUM is 0.739
+pF at code 255 and 0.202 pF at code 0. `signoff run signoff/r2r_ladder.toml` passes, with ladder_dnl
+from 0.029 to 0.173 LSB at tt, 0.045 to 0.179 LSB at ss_cold and 0.081 to 0.269 LSB at ff_hot over the
+10 samples, and the planted dummy fault is caught. In the macro the full-scale step settles in 23.9 to
+25.3 ns at tt over temperature (26.4 to 28.0 ns before), 27.8 to 29.5 ns at ss_cold and 20.5 to 21.6 ns
+at ff_hot. With less capacitance on SUM the same switch charge kicks it by 107 to 110 mV at tt (96 mV
+before), and the rising step overshoots by 17 mV at tt and 27 C (12.5 mV before). At tt the code
+staircase without mismatch gives 0.014 LSB of DNL and 0.024 LSB of INL (0.021 and 0.028 before), the
+loop keeps 80.4 to 82.3 deg of phase margin (80.0 to 82.0 before) and the self-test passes with 11.39 mV
+of margin (11.44 mV before). All three changes are kept.

@@ -14,8 +14,7 @@ XMrepc TR pcas rep_p VDD sg13_lv_pmos w=18u l=1u ng=3 as=4.08p ad=4.08p ps=25.36
 * cascode biases
 XMpcas pcas pcas VDD VDD sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow and long, sets about 0.4 V across the pmos mirror
 XMpcasn pcas ncas VSS VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 uA
-XMncasp balance_gate IB VDD VDD sg13_lv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finger, 2 uA
-XMbalanced balance_gate balance_gate ncas VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one diode drop above ncas, for XMbalance
+XMncasp ncas IB VDD VDD sg13_lv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finger, 2 uA
 * reference cascode gate, puts about 90 mV across the sink mirror
 XMncas ncas ncas VSS VSS sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -29,39 +28,28 @@ XMsinkc TI GATE out_mid VSS sg13_lv_nmos w=20u l=4u ng=2 as=5.1p ad=5.1p ps=31.0
 * booster, forces out_mid onto ref_mid
 * the plain cascode has a gain of about 4 at 0.1 V, so TI down to 0.15 V needs the loop
 * folded, because BOOST sits near 0.4 V and a plain pair would have under 0.15 V across it
-* the fold sinks and the loads reach the input through their gm over the pair's, so the pair is
-* short and wide for gm and the fold sinks are large
 XMtail tail IB VDD VDD sg13_lv_pmos w=16u l=12u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ two fingers, 4 uA
-XMboost1 fold1 out_mid tail VDD sg13_lv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ 160 um2, 40% more gm than 40 by 4 um
-XMboost2 fold2 ref_mid tail VDD sg13_lv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ 160 um2, 40% more gm than 40 by 4 um
-XMfold1 fold1 fold_bias VSS VSS sg13_lv_nmos w=64u l=32u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ eight fingers, 4 uA, 2048 um2 against offset
-XMfold2 fold2 fold_bias VSS VSS sg13_lv_nmos w=64u l=32u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ eight fingers, 4 uA, 2048 um2 against offset
+XMboost1 fold1 out_mid tail VDD sg13_lv_pmos w=40u l=4u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u $ 160 um2 against offset
+XMboost2 fold2 ref_mid tail VDD sg13_lv_pmos w=40u l=4u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u $ 160 um2 against offset
+XMfold1 fold1 fold_bias VSS VSS sg13_lv_nmos w=32u l=16u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ four fingers, 4 uA, long for a flat current at fold nodes down to 0.18 V
+XMfold2 fold2 fold_bias VSS VSS sg13_lv_nmos w=32u l=16u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ four fingers, 4 uA, long for a flat current at fold nodes down to 0.18 V
 XMcasc1 BOOST casc_bias fold1 VSS sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMcasc2 casc_top casc_bias fold2 VSS sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* both cascodes must see the same drain voltage, or the fold nodes part and the fold sinks' output
-* conductance turns the difference into offset (0.7 mV at ff_hot), so casc_top is held at ncas, where BOOST settles
-XMbalance load balance_gate casc_top VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short, its gate capacitance would add a pole at casc_top
+XMcasc2 load casc_bias fold2 VSS sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMload1 load_top1 load VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small for a fast mirror, the pair's larger gm divides its offset
 XMload2 load_top2 load VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small for a fast mirror, the pair's larger gm divides its offset
 * cascodes on the shared pmos bias hold both loads at about 0.4 V, so BOOST can move without changing their currents
 XMloadc1 load pcas load_top1 VDD sg13_lv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMloadc2 BOOST pcas load_top2 VDD sg13_lv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * dominant pole, with a zero near 6 MHz against the mirror and fold poles
-XCboost boost_zero VSS cap_cmim w=37u l=37u
-XRzero BOOST boost_zero VSS rppd w=1u l=50u b=0
-
-* limiter, so a TI left without a path cannot hold the cascode gate at the rail for microseconds
-* BOOST drives only a gate here, because a diode clamp to VCM leaked 40 nA at 85 C, 1 mV of offset
-XMlimit limit_sense BOOST VCM VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trips at 2 uA, about 0.5 V at ff_hot and 0.68 V at ss_cold
-XMlimitp limit_sense IB VDD VDD sg13_lv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finger, 2 uA, idle while the sense device is off
-XMlimitn limit_on limit_sense VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMlimitq limit_on limit_sense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMshunt BOOST limit_on VCM VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, about 10 uA against the booster's 4 uA
+XCboost boost_zero VSS cap_cmim w=33u l=33u
+XRzero BOOST boost_zero VSS rppd w=1u l=57u b=0
+* clamp, so a TI left without a path cannot hold the cascode gate at the rail for microseconds
+XMclamp BOOST BOOST VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * booster biases
 XMbiasp casc_bias IB VDD VDD sg13_lv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finger, 2 uA
 XMcascb casc_bias casc_bias fold_bias VSS sg13_lv_nmos w=32u l=4u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ twice the cascode width, sets the fold nodes about 20 mV below the sink gates
-XMfoldb fold_bias fold_bias VSS VSS sg13_lv_nmos w=32u l=32u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u
+XMfoldb fold_bias fold_bias VSS VSS sg13_lv_nmos w=16u l=16u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 
 * dump path
 * the series unit drops about 70 mV, so TI sits near a ladder node while dumped

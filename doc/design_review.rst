@@ -119,7 +119,7 @@ its failing case, its severity, the fix and the test or run of this project that
      - The booster loop's stability was not shown and its input pair had 0.09 V across it.
      - degrades bist margins
      - Folded booster with a cascoded load, its pair at 0.32 to 0.36 V, compensation with a zero, and
-       a limiter that pulls its output to VCM when TI has no path.
+       a clamp of its output to VCM.
      - ``booster`` at every corner and temperature (locked row booster_margin).
    * - R15
      - W5's steps see a noise gain of 2.0, which left 3.8 to 4.3 sigma at ff_hot.

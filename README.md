@@ -206,7 +206,7 @@ drawn ladder to its own DNL row with SUM held at VCM by the bench.
 | op-amp main path | A0 at least 68 dB, second pole at least 1 GHz | 50 to 58 dB, 0.89 to 0.96 GHz | short-channel devices at 1.08 V; the nulling loop removes the DC error (see Design failures) |
 | nulling correction | into the fold nodes | into the top nodes of the fold | at the fold nodes the correction pair's tails had no headroom at ss_cold |
 | test current dump | switch to VCM | switch and a 10 kOhm rppd to VCM | TI then rests near a ladder node's voltage, so a step does not start with a 75 mV jump |
-| booster | not specified | folded, with a limiter that pulls its output to VCM above about 0.5 to 0.7 V | at time 0 the logic's outputs are low, so TI has no path until reset and an unlimited booster took over 1 us to recover. A diode clamp cost 1 mV of offset at 85 C |
+| booster | not specified | folded, with its output clamped to VCM by a diode | at time 0 the logic's outputs are low, so TI has no path until reset, and an unclamped booster took over 1 us to recover |
 | logic outputs in d_cosim | one output vector | two 19-bit words | ngspice's Icarus shim carries at most 32 bits a port |
 | WSEL = 3 | unused | selects W6 | the decoder's simplest form; the logic never sets it |
 | pass_clocks | TCLK periods | rising TCLK edges after BIST_EN's rise, up to BIST_PASS's rise | a launch delay of BIST_EN shorter than the macro's output delay would count 34.001 periods for a verdict at the 34th edge |

@@ -89,7 +89,7 @@ The first folded booster showed 0.4 to 1.3 mV of systematic offset, because shor
 cascodes of 2 um moved its fold nodes apart by up to 15 mV as VDD changed. Fix: cascoded PMOS loads,
 4 um cascodes, long fold sinks, and a cascode bias that holds the fold nodes 20 mV below the sink gates.
 The worst systematic offset was then 0.74 mV (ff, 1.32 V, 85 C, TI near VCM) and the random part 0.58 mV
-(1 sigma over 10 samples at tt), against the budget of 0.5 mV. The remainder is treated in Booster
+(1 sigma over 10 samples at tt), against the budget of 0.5 mV. Three later attempts are in Booster
 offset against the 0.5 mV budget.
 
 ## Main cascode of the test mirror in triode
@@ -109,8 +109,7 @@ in series with 15 kOhm, a zero near 6 MHz, which gives 69 to 81 deg over the cor
 The fault-free self-test failed at tt (BIST_PASS never rose). In the operating point at time 0 the
 logic's outputs are still low, so DUMP and every INJ are off and TI has no path, and the new booster
 drove its output to 1.17 V. It needed over 1 us to recover, and step 1 read 165 mV against 122 mV.
-Fix: a diode clamps the booster's output to VCM, which limits it to about 0.65 V. The diode was later
-replaced by a limiter (see Booster offset against the 0.5 mV budget).
+Fix: a diode clamps the booster's output to VCM, which limits it to about 0.65 V.
 
 ## Loop and comparator decks
 
@@ -314,10 +313,10 @@ stays open at 70 to 100 mV. Not tried: each dummy driven by its partner switch's
 the same edge; any dummy adds gate leakage at SUM, which would move the leakage and Ron balance of the
 ladder at ff_hot.
 
-## Booster offset against the 0.5 mV budget
+## Booster offset against the 0.5 mV budget (attempts 1 to 3 of 3)
 
-Before this change the booster testbench gave an offset (out_mid less ref_mid, no mismatch) of 0.18 to
-0.23 mV at tt, up to 0.48 mV with TI near VCM at ff_hot and 85 C, and -0.62 mV (ff_hot, 85 C) to
+Before these attempts the booster testbench gave an offset (out_mid less ref_mid, no mismatch) of 0.18
+to 0.23 mV at tt, up to 0.48 mV with TI near VCM at ff_hot and 85 C, and -0.62 mV (ff_hot, 85 C) to
 -2.29 mV (ff_wcs) with TI at its lowest. Over the 10 samples at tt the sigma was 0.58 mV. The
 systematic part had two causes. The diode side's NMOS cascode drained into the load mirror's gate,
 0.28 V (tt) to 0.51 V (ff_hot) above BOOST, so the fold nodes settled 7 to 12 mV apart, and the fold
@@ -328,22 +327,33 @@ cancelled the first cause with TI near VCM and dominated with TI at its lowest, 
 The random part came from the fold sinks (0.37 mV), the loads (0.34 mV) and the pair (0.25 mV), the
 first two referred to the input by their gm over the pair's.
 
-Fix: the diode side's cascode now drains into a level-shift device whose gate sits one matched diode
-drop above ncas, so its drain follows the reference cascode's gate, which is where BOOST settles. The
-clamp became a limiter. Its sense device loads BOOST with its gate only, and with a 2 uA pull-up and
-an inverter it turns on a weak shunt to VCM, which holds BOOST at about 0.50 V (ff_hot), 0.59 V (tt) or
-0.68 V (ss_cold). From the start-up state the test current then recovers as fast as with the clamp or
-faster. The input pair is 80 by 2 um (the same 160 um2 with 40% more gm), the fold sinks are 64 by
-32 um, and the compensation is 2.05 pF with 13 kOhm.
+Attempt 1: the diode side's cascode drained into a level-shift device whose gate sat one matched diode
+drop above ncas, so its drain followed the reference cascode's gate, where BOOST settles. The clamp
+became a limiter: a sense device loading BOOST with its gate only, a 2 uA pull-up and an inverter that
+turned on a weak shunt to VCM. The pair went to 80 by 2 um (the same area with 40% more gm), the fold
+sinks to 64 by 32 um, and the compensation to 2.28 pF with 16 kOhm. The offset without mismatch fell to
+at most 0.083 mV and the sigma at tt to 0.40 mV, but the zero at 4.4 MHz left a slow doublet: the test
+current's error 100 ns after a 12 mV step on TI rose from 0.27% to 0.31% at tt. Not kept.
 
-The offset without mismatch is now at most 0.08 mV at both TI levels at tt, ss_cold and ff_hot (each at
--40, 27 and 85 C) and at the four crossings, and the sigma over the 10 samples at tt is 0.40 mV. The
-booster's phase margin is at least 67.8 deg (ff_hot, 85 C), against 69.2 deg before. In the
-test-mirror testbench I_R / I_T is within 0.02% (up to 0.15% before), the lowest TI in saturation at
-the ff corners is 0.128 V (0.15 V), and the test current's error 100 ns after a 12 mV step is 0.23% at
-tt (0.27%), 1.30 to 1.36% at the ff corners (1.41 to 1.48%) and 0.06% at ss_cold and ss_high as before.
-The fault-free self-test passes at 34 clocks with margins of 11.39 mV at tt (11.44 mV), 12.29 mV at
-ss_cold (12.22 mV) and 10.17 mV at ff_hot (8.58 mV).
+Attempt 2: the same with 2.05 pF and 13 kOhm (a zero near 6 MHz). Run with `signoff sim` at tt, ss_cold
+and ff_hot (each at -40, 27 and 85 C) and at the four crossings, without mismatch, and over 10 samples
+at tt: offset at most 0.083 mV, sigma 0.40 mV, booster margin at least 67.8 deg, the test-mirror bench
+as good as before or better, and the fault-free self-test passing at tt, ss_cold and ff_hot. In the
+full sign-off run of 0a82024, however, the self-test of ss_cold sample 2 could not find its operating
+point: dynamic and true gmin stepping, source stepping and the transient operating point all failed.
+With the old test mirror in the same netlist the operating point converged at the first gmin
+stepping. The limiter's inverter puts a high-gain loop around BOOST at DC, where the diode was one
+smooth device. Not kept.
+
+Attempt 3: attempt 2 with the limiter replaced by a PMOS clamp, gate on VCM and source and well on BOOST,
+which conducts only above about 0.7 V. At 1 by 0.5 um all 10 ss_cold self-test samples found their
+operating point at the first gmin stepping, and the offset at ff with wcs passives (1.32 V, 85 C) was
+-0.47 mV with TI at its lowest; at 0.5 by 2 um it was -0.16 mV. But the higher clamp level left the
+booster too slow to recover from the start of the run, where TI has no path: at 1 by 0.5 um six of 10
+ff_hot samples never raised BIST_PASS, and at 0.5 by 2 um the self-test failed at tt, ss_cold and ff_hot
+without mismatch. Not kept.
+
+The test mirror is the one before these attempts, and the row stays open.
 
 ## Ladder switch balance and C_SUM (attempts 1 to 3 of 3)
 

@@ -402,3 +402,13 @@ before), and the rising step overshoots by 17 mV at tt and 27 C (12.5 mV before)
 staircase without mismatch gives 0.014 LSB of DNL and 0.024 LSB of INL (0.021 and 0.028 before), the
 loop keeps 80.4 to 82.3 deg of phase margin (80.0 to 82.0 before) and the self-test passes with 11.39 mV
 of margin (11.44 mV before). All three changes are kept.
+## Loop bench operating points after the ladder's change
+
+In the sign-off run of f87ef3f, the first with the msb leg's series switch and the 8 um switches, the
+loop bench needed source stepping at four of its 693 operating points (step 12 at ff_hot and -40 C,
+step 16 at ss_cold and -40 C), and the two of ss_cold step 16 were found only by ngspice's transient
+fallback, which signoff notes. Every configuration of the bench alters the controls and solves its
+operating point from zero, so each meets the first operating point's singular matrix at the op-amp's
+noise nodes and falls back to gmin stepping. That configuration's margin, 107.66 deg, equals those of
+the same pattern at its neighbours. Not fixed; it stands in the open items beside the staircase's first
+operating point.

@@ -194,7 +194,9 @@ to SUM (legs, terminator and feedback) sit with their drivers in a row above the
 their units, with SUM and VCM on TopMetal1 straps along the row and Cf at its end, so the nets between a
 unit and SUM stay a few micrometres long. The horizontal, reference and injection switches sit in a row
 below the array, and the supplies and TEN reach the upper row along the left edge. The extracted ladder
-puts 0.74 pF on SUM at code 255 and 0.20 pF at code 0, read at 100 MHz. The layout is DRC clean in the
+of 0a82024 puts 0.74 pF on SUM at code 255 and 0.20 pF at code 0, read at tt and 100 MHz from an AC
+source on SUM with the other ports held as in the ladder bench, less the drawn Cf (a scratch run, not a
+bench of this project). The layout is DRC clean in the
 kit's KLayout deck and matches the schematic in LVS (240 devices); `signoff/r2r_ladder.toml` holds the
 drawn ladder to its own DNL row with SUM held at VCM by the bench.
 

@@ -94,8 +94,8 @@ its failing case, its severity, the fix and the test or run of this project that
      - Offset-stabilized op-amp: a slow nulling amplifier senses SUM against VCM through two equal
        rppd resistors and corrects the main path at its fold nodes, with a clamped correction.
      - ``linearity`` at every corner over 10 samples prints ``sum_error_mv`` beside DNL and INL;
-       ``null_loop`` and ``null_startup`` rows. ``make mc`` (100 samples at tt and at ff_hot): five of
-       the 200 samples over 0.2 mV, at most 0.303 mV (README).
+       ``null_loop`` and ``null_startup`` rows. ``make mc`` (100 samples at tt and at ff_hot): three of
+       the 200 samples over 0.2 mV, at most 0.297 mV (README).
    * - R11
      - The two fold arms sit at different drain voltages, 0.35 V apart at ff_hot.
      - degrades dnl, inl

@@ -121,22 +121,23 @@ bist_open and bist_half). Of the units 10% low, none was flagged at tt or ss_col
 4.35%) at ff_hot: the stretch row bist_ten stays missed.
 
 `make mc` (the code staircase over 100 mismatch samples at tt and at ff_hot, the corner with the largest
-DNL in CI; 202 runs on commit 7a14976, 82 minutes on 8 cores) finished every run. Its distribution, as
+DNL in CI; 202 runs on commit f87ef3f, 64 minutes on 8 cores) finished every run. Its distribution, as
 `scripts/mc_summary.py` printed it from that run's values:
 
 | row | corner | samples | mean | sigma | median | worst | worst sample |
 |---|---|---|---|---|---|---|---|
-| dnl | ff_hot | 100 | 0.214 | 0.081 | 0.216 | 0.378 | ff_hot sample 1 |
-| dnl | tt | 100 | 0.107 | 0.056 | 0.097 | 0.288 | tt sample 60 |
-| inl | ff_hot | 100 | 0.155 | 0.048 | 0.154 | 0.279 | ff_hot sample 31 |
-| inl | tt | 100 | 0.094 | 0.039 | 0.090 | 0.207 | tt sample 31 |
+| dnl | ff_hot | 100 | 0.168 | 0.065 | 0.160 | 0.356 | ff_hot sample 95 |
+| dnl | tt | 100 | 0.098 | 0.059 | 0.088 | 0.290 | tt sample 90 |
+| inl | ff_hot | 100 | 0.140 | 0.044 | 0.133 | 0.263 | ff_hot sample 45 |
+| inl | tt | 100 | 0.093 | 0.037 | 0.091 | 0.183 | tt sample 15 |
 
-Every sample meets the DNL and INL rows (at most 0.5 and 1 LSB). Eight of the 100 ff_hot samples are over
-the design aim of 0.35 LSB of DNL, the worst 0.378 LSB (sample 1, as in CI); none at tt is over 0.3 LSB.
-Five of the 200 samples hold SUM more than 0.2 mV from VCM at some code (0.211 mV at tt sample 31; 0.226
-to 0.303 mV at ff_hot samples 12, 31, 84 and 91), over the 0.2 mV that review finding R10 asks of the
-worst of 10 samples. In every one of the 202 logs each fallback to gmin or source stepping comes before
-the first transient point, at the first operating point; ff_hot sample 6 needed source stepping there.
+Every sample meets the DNL and INL rows (at most 0.5 and 1 LSB). Two of the 100 ff_hot samples are over
+the design aim of 0.35 LSB of DNL, the worst 0.356 LSB (sample 95); none at tt is over 0.3 LSB. Before
+the ladder's change of 0a82024 the same run (on 7a14976) gave 0.378 LSB at ff_hot with eight samples
+over the aim. Three of the 200 samples hold SUM more than 0.2 mV from VCM at some code (0.215 mV at tt
+sample 45, 0.297 and 0.210 mV at ff_hot samples 45 and 96), over the 0.2 mV that review finding R10 asks
+of the worst of 10 samples. Every one of the 202 runs fell back to gmin stepping once, at its first
+operating point, and to nothing else.
 
 The plots below are from the tt runs without mismatch (27 C) of the CI run of f87ef3f, drawn by
 `scripts/plots.py` (which `make typical` also runs): the staircase and the step with the extracted

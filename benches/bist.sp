@@ -31,5 +31,6 @@ Rbist bist_source BIST_EN 50
 .control
 tran 100p 3.95u 0 5n
 wrdata bist.dat v(out) v(tclk) v(bist_en) v(bist_pass) v(bist_fail) v(xdut.xwindow.ref_a) v(xdut.xwindow.ref_b)
+rusage time
 .endc
 .end

@@ -59,5 +59,6 @@ foreach level 0.216 0.316
   wrdata $name {$first}.v(boost) {$first}.i(vprobe) v(boost) i(vprobe)
   let index = index + 1
 end
+rusage time
 .endc
 .end

@@ -133,5 +133,6 @@ echo "offset_mv = $worst_offset"
 echo "offset_a_mv = $&mean_a"
 echo "offset_b_mv = $&mean_b"
 echo "delay_ns = $worst_delay"
+rusage time
 .endc
 .end

@@ -69,5 +69,6 @@ let lsb_na = lsb * 1e9
 echo "dnl_lsb = $&dnl_lsb"
 echo "inl_lsb = $&inl_lsb"
 echo "lsb_na = $&lsb_na"
+rusage time
 .endc
 .end

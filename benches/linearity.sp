@@ -20,5 +20,6 @@ XDUT VDD 0 VCM VREFN IREF OUT D7 D6 D5 D4 D3 D2 D1 D0 TERM
 tran 100n 510.5u 0 100n
 let sum_error = v(xdut.sum) - v(vcm)
 wrdata linearity.dat v(code) v(out) sum_error
+rusage time
 .endc
 .end

@@ -192,5 +192,6 @@ while index <= 38
   destroy $first $second
   let index = index + 1
 end
+rusage time
 .endc
 .end

@@ -82,5 +82,6 @@ end
 echo "null_pm_deg = $worst_pm"
 echo "null_ugf_low_hz = $ugf_low"
 echo "null_ugf_high_hz = $ugf_high"
+rusage time
 .endc
 .end

@@ -58,5 +58,6 @@ let wake = 1e6*max(wake_low, wake_high)
 let start = 1e3*max(start_low, start_high)
 echo "null_wake_us = $&wake"
 echo "null_start_mv = $&start"
+rusage time
 .endc
 .end

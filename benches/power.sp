@@ -35,5 +35,6 @@ if idd_bist_ma > idd_ma
   let idd_ma = idd_bist_ma
 end
 print idd_update_ma idd_bist_ma idd_ma
+rusage time
 .endc
 .end

@@ -28,5 +28,6 @@ Rdata data_source DI 50
 tran 10p 420n 0 50p
 let sum_error = v(xdut.sum) - v(vcm)
 wrdata step.dat v(out) v(clk) v(d7) sum_error
+rusage time
 .endc
 .end

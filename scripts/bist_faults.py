@@ -106,7 +106,7 @@ def bench_body():
         raise FaultError("the self-test bench has no tran line")
     lines += [".control", "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", transient[0],
               "let last = length(time) - 1", "let fail_v = v(bist_fail)[last]", "let done_v = v(bist_done)[last]",
-              "print fail_v done_v", ".endc", ".end"]
+              "print fail_v done_v", "rusage time", ".endc", ".end"]
     return "\n".join(lines)
 
 

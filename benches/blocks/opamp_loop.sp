@@ -235,5 +235,6 @@ if $bad = 1
   echo "error: a measurement failed"
   quit 1
 end
+rusage time
 .endc
 .end

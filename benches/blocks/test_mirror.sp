@@ -112,5 +112,6 @@ echo "step_err_50ns_pct = $&step_err_50ns_pct"
 echo "step_err_100ns_pct = $&step_err_100ns_pct"
 echo "release_err_50ns_pct = $&release_err_50ns_pct"
 echo "release_err_100ns_pct = $&release_err_100ns_pct"
+rusage time
 .endc
 .end

@@ -199,5 +199,6 @@ foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
   end
 end
 echo "c_in_max_ff = $c_in_max"
+rusage time
 .endc
 .end

@@ -4,14 +4,18 @@ PDK_ROOT ?= /opt/pdk
 SIM     = signoff sim $(CONFIG)
 RUNS   := build/signoff
 
-.PHONY: all rtl test check typical faults mc layout crossings clean
+.PHONY: all rtl packages test check typical faults mc layout crossings clean
 
 all: rtl
 
 rtl:
 	$(MAKE) -C rtl
 
-test: rtl
+# the Python packages that the scripts import, at the versions in requirements.txt
+packages:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+test: packages rtl
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, as CI runs it: every configuration in signoff/, each run even when one before it fails
@@ -21,7 +25,7 @@ check: test layout
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the main job at typical: the code staircase, full-scale step and a self-test, with plots
-typical: rtl layout
+typical: packages rtl layout
 	rm -f build/typical/*.log
 	scripts/sim_bench.sh build/typical/linearity.log linearity --corner tt --samples 0
 	scripts/sim_bench.sh build/typical/step.log step --corner tt
@@ -39,7 +43,7 @@ faults: rtl layout
 
 # the code staircase over 100 mismatch samples at tt and at the worst corner, outside CI
 MC_CORNER ?= ff_hot
-mc: rtl layout
+mc: packages rtl layout
 	for corner in tt $(MC_CORNER); do \
 	  scripts/sim_bench.sh build/mc/$$corner.log linearity --corner $$corner --samples 100 --out build/mc/$$corner || exit 1; \
 	done

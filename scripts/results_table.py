@@ -96,11 +96,11 @@ def table(config, folder):
     return "\n".join(lines)
 
 
-def replace_between_markers(text, body):
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+def replace_between_markers(text, body, begin=BEGIN, end=END):
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
     if not pattern.search(text):
-        raise TableError("the document has no results markers")
-    return pattern.sub(lambda _: f"{BEGIN}\n{body}\n{END}", text)
+        raise TableError(f"the document has no markers {begin} and {end}")
+    return pattern.sub(lambda _: f"{begin}\n{body}\n{end}", text)
 
 
 def main(arguments):

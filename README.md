@@ -6,6 +6,15 @@ resistance-matching built-in self-test. It updates at 32 MS/s and swings 0.5 V f
 clocks, with no code sweep and no on-chip ramp, by steering a test current into each ladder node in
 turn and holding the op-amp output against a window that is a ratio of the same resistors.
 
+| command | what it does |
+|---|---|
+| `make typical` | the main job: the 256-code staircase, the full-scale step and a self-test at typical, with their plots in `doc/plots/` |
+| `bash .ci/run` | the tests as CI runs them: the measurement tests, then `signoff run` on every configuration in `signoff/` |
+
+Both need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 kit
+under `$PDK_ROOT` and the sign-off command `signoff`, and install the Python packages of
+`requirements.txt`. Only a sign-off run whose last line is SIGNOFF PASS is signed off.
+
 ## Block diagram
 
 ```
@@ -227,10 +236,12 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 |---|---|
 | `make typical` | the main job at typical: the 256-code staircase, the full-scale step and a self-test run, with plots in `doc/plots/`; a missed row is reported and the job goes on, a run that gives no value stops it |
 | `make check` | the tests: builds the logic and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (`.ci/run` calls it) |
+| `make packages` | installs the Python packages of `requirements.txt`, at their pinned versions (`make typical`, `make test`, `make check` and `make mc` run it first) |
 | `make layout` | draws the ladder into `build/layout/r2r_ladder.gds` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make mc` | the 256-code staircase over 100 mismatch samples at tt and at ff_hot, with its distribution, outside CI |
 | `make faults` | every ladder unit open, at half value and 10% low, at each corner, outside CI |
 
-`.ci/run` installs the Python packages in `requirements.txt` and checks that ngspice, Icarus, Yosys,
-KLayout, Magic, Netgen, `signoff` and the IHP SG13G2 kit are present before it runs `make check`.
+`.ci/run` installs make where it is missing and the Python packages (`make packages`), and checks that
+ngspice, Icarus, Yosys, KLayout, Magic, Netgen, `signoff` and the IHP SG13G2 kit are present before it
+runs `make check`.

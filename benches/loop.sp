@@ -13,8 +13,13 @@ XWOA IB_OA 0 cparasitic c=10f
 XWTM IB_TM 0 cparasitic c=10f
 XWWC IB_WC 0 cparasitic c=10f
 XWTR TR 0 cparasitic c=10f
-Vprobe SUM INN dc 0 ac 1
-Iprobe 0 SUM dc 0 ac 0
+
+* tian's probe as the two ports of one sp analysis, so that both injections share one operating
+* point. port 2 reaches SUM through a capacitor, which keeps it out of the operating point and is
+* taken out of z22 again below.
+Vprobe SUM INN dc 0 portnum 1
+Vinject inject 0 dc 0 portnum 2
+Cinject inject SUM 1u
 
 * controls, each through its 50 Ohm driver
 VD7 d7_source 0 0
@@ -89,11 +94,10 @@ VWSEL0 wsel0_source 0 0
 RWSEL0 wsel0_source WSEL0 50
 
 .control
-op
-let supply = v(supply)
 setplot new
 set book = $curplot
-let high = op1.supply
+let high = @vsupply[dc]
+let block = @cinject[capacitance]
 let index = 1
 set wr_singlescale
 
@@ -176,20 +180,13 @@ while index <= 38
   set name = loop_{$number}.dat
   echo "configuration $number is $label"
 
-  * tian's probe: voltage injection, then current injection
-  ac dec 20 1k 10g
-  set first = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 20 1k 10g
-  set second = $curplot
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-
-  * both injections, for the margin post
-  wrdata $name {$first}.v(sum) {$first}.i(vprobe) v(sum) i(vprobe)
+  * the network's impedance matrix at the break, for the margin post
+  sp dec 20 1k 10g
+  let z22 = z_2_2 - 1 / (2 * pi * j(frequency) * {$book}.block)
+  wrdata $name z_1_1 z_1_2 z_2_1 z22
+  set ports = $curplot
   setplot $book
-  destroy $first $second
+  destroy $ports
   let index = index + 1
 end
 rusage time

@@ -12,12 +12,24 @@ class MarginError(Exception):
     pass
 
 
-def read_injections(path):
+def read_injections(path, ports=False):
     """Frequency and the four complex responses of one configuration.
 
     The file holds one scale and four complex vectors (wr_singlescale): the probed node voltage and
-    the probe current under voltage injection, then the same two under current injection.
+    the probe current under voltage injection, then the same two under current injection. With
+    ports, the four vectors are instead z11, z12, z21 and z22 of the loop opened at the probe, port 1
+    across the break and port 2 from ground into the probed node, and the responses are derived.
     """
+    frequency, vectors = read_vectors(path)
+    if not ports:
+        return frequency, vectors
+    try:
+        return frequency, tian_from_ports(*vectors)
+    except MarginError as error:
+        raise MarginError(f"{path}: {error}") from None
+
+
+def read_vectors(path):
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -32,6 +44,18 @@ def read_injections(path):
         raise MarginError(f"{path}: frequencies are not positive and rising")
     responses = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(4)]
     return frequency, responses
+
+
+def tian_from_ports(z11, z12, z21, z22):
+    """Tian's four responses from the impedance matrix of the loop opened at the probe.
+
+    Voltage injection drives port 1 with 1 V and leaves port 2 open; current injection drives
+    1 A into port 2 with port 1 shorted. The probe current flows from the probed node into the
+    break, against port 1's current.
+    """
+    if np.any(z11 == 0):
+        raise MarginError("z11 is zero: the ports do not open the loop")
+    return z21 / z11, -1 / z11, z22 - z12 * z21 / z11, z12 / z11
 
 
 def loop_gain(voltage_node, voltage_current, current_node, current_current):
@@ -59,16 +83,16 @@ def margin(frequency, gain):
     return 10 ** log_crossover, 180 + lag
 
 
-def configuration_margin(path):
-    frequency, responses = read_injections(path)
+def configuration_margin(path, ports=False):
+    frequency, responses = read_injections(path, ports)
     return margin(frequency, loop_gain(*responses))
 
 
-def worst_margin(paths):
+def worst_margin(paths, ports=False):
     """Margins of every configuration in order, and the least of them."""
     results = []
     for path in paths:
-        frequency, responses = read_injections(path)
+        frequency, responses = read_injections(path, ports)
         try:
             results.append(margin(frequency, loop_gain(*responses)))
         except MarginError as error:
@@ -83,12 +107,14 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the run's folder")
     parser.add_argument("prefix", help="files are PREFIX_1.dat to PREFIX_COUNT.dat")
     parser.add_argument("count", type=int, help="how many configurations the deck measured")
+    parser.add_argument("--ports", action="store_true",
+                        help="files hold the opened loop's impedance matrix instead of both injections")
     arguments = parser.parse_args(argv)
     if arguments.count < 1:
         parser.error("count must be at least 1")
     paths = [arguments.folder / f"{arguments.prefix}_{k}.dat" for k in range(1, arguments.count + 1)]
     try:
-        results, worst = worst_margin(paths)
+        results, worst = worst_margin(paths, arguments.ports)
     except MarginError as error:
         print(f"loop_margin: {error}", file=sys.stderr)
         return 1

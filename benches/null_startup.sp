@@ -26,7 +26,7 @@ Xhigh full_scale
 .control
 set bad = 0
 save v(xlow.xdut.sum) v(xlow.vcm) v(xhigh.xdut.sum) v(xhigh.vcm)
-tran 20n 400u 0 100n
+tran 20n 400u 0 500n
 let error_low = abs(v(xlow.xdut.sum)-v(xlow.vcm))
 let error_high = abs(v(xhigh.xdut.sum)-v(xhigh.vcm))
 let start_low = -1

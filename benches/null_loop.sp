@@ -18,25 +18,36 @@ RD1 code_source D1 50
 RD0 code_source D0 50
 .include normal_operation.spice
 
-* impedance method at the integrator output: the loop gain is T = Zkilled/Zclosed - 1. The
-* capacitor across the nulling amplifier's inputs kills the loop for ac only, so both runs share
-* the settled operating point.
-Iinject 0 xdut.xopamp.int2 dc 0 ac 1
-Ckill xdut.xopamp.nulln xdut.xopamp.nullp 1e-18
+* impedance method at the integrator output: the loop gain is T = Zkilled/Zclosed - 1. both come
+* from one sp analysis, port 1 driving the integrator output and port 2 across the nulling
+* amplifier's inputs, with Zclosed = z11 and Zkilled = z11 - z12 z21 / z22, so that
+* T = -z12 z21 / (z11 z22). each port reaches its nodes through a capacitor, which keeps it out of
+* the operating point and is taken out of z11 and z22 again below.
+Vinject inject 0 dc 0 portnum 1
+Cinject inject xdut.xopamp.int2 1m
+Vkill kill xdut.xopamp.nulln dc 0 portnum 2
+Ckill kill xdut.xopamp.nullp 1m
 
 .control
-save v(xdut.xopamp.int2) v(out) v(high)
+option keepopinfo
 set bad = 0
 set worst_pm = 1000
 set ugf_low = 1e30
 set ugf_high = 0
-op
-let high = v(high)
-set high = $&high
+setplot new
+set book = $curplot
+let high = @vhigh[dc]
+let injection = @cinject[capacitance]
+let kill = @ckill[capacitance]
+set high = "$&high"
 foreach code 0 255
   let level = $high*$code/255
   alter vcode dc = $&level
-  op
+  sp dec 40 1 100meg
+  set ports = $curplot
+
+  * keepopinfo puts the sp analysis' own operating point in the plot before it
+  setplot previous
   let out_dc = v(out)
   let expected = 0.25 + 0.498*$code/255
   if abs(out_dc - expected) gt 0.05
@@ -44,12 +55,10 @@ foreach code 0 255
     set bad = 1
   end
 
-  alter ckill = 1e-18
-  ac dec 40 1 100meg
-  set closed = $curplot
-  alter ckill = 1
-  ac dec 40 1 100meg
-  let loop = v(xdut.xopamp.int2)/{$closed}.v(xdut.xopamp.int2) - 1
+  setplot $ports
+  let z11 = z_1_1 - 1 / (2 * pi * j(frequency) * {$book}.injection)
+  let z22 = z_2_2 - 1 / (2 * pi * j(frequency) * {$book}.kill)
+  let loop = -z_1_2 * z_2_1 / (z11 * z22)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   let ugf = -1

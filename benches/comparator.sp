@@ -36,8 +36,8 @@ XLB B 0 cparasitic c=10f
 
 .control
 save v(a) v(b) v(vdd) v(supply) v(xwindow.ref_a) v(xwindow.ref_b)
-op
-set high = "$&v(supply)"
+let supply = @vsupply[dc]
+set high = "$&supply"
 set bad = 0
 set worst_offset = 0
 set worst_delay = 0

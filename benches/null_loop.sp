@@ -28,6 +28,7 @@ Cinject inject xdut.xopamp.int2 1m
 Vkill kill xdut.xopamp.nulln dc 0 portnum 2
 Ckill kill xdut.xopamp.nullp 1m
 
+* a save line would leave the sp analysis' matrices out of its plot, so every vector is kept
 .control
 option keepopinfo
 set bad = 0
@@ -63,6 +64,8 @@ foreach code 0 255
   let loop_deg = 180/pi*cph(loop)
   let ugf = -1
   let phase_ugf = 1
+
+  * meas sp stops ngspice with a segmentation fault, and meas ac reads the sp plot as well
   meas ac ugf when loop_db=0 fall=1
   meas ac phase_ugf find loop_deg at=ugf
   if ugf gt 0

@@ -29,6 +29,9 @@ Rbist bist_source BIST_EN 50
 .option reltol=1e-3
 
 .control
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices (the logic). The
+* default of the other benches gives the same verdicts and margins within 0.02 mV in a third less time.
+set xtrtol=7
 tran 100p 3.95u 0 5n
 wrdata bist.dat v(out) v(tclk) v(bist_en) v(bist_pass) v(bist_fail) v(xdut.xwindow.ref_a) v(xdut.xwindow.ref_b)
 rusage time

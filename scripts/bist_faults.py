@@ -81,9 +81,10 @@ def plant(text, unit, kind):
     return text[:begin] + changed + text[end:]
 
 
-def bench_body():
-    """The fault-free BIST bench, its .control section replaced by one that stops at BIST_FAIL or the verdict."""
-    deck = (ROOT / "benches" / "bist.sp").read_text()
+def bench_body(bench=ROOT / "benches" / "bist.sp"):
+    """The fault-free BIST bench, its .control section replaced by one that keeps its settings and tran line and stops
+    at BIST_FAIL or the verdict."""
+    deck = Path(bench).read_text()
     top = (ROOT / "circuits" / "cosmatch.spice").read_text()
     top = "\n".join(line for line in top.split("\n") if not line.lower().startswith(".include"))
     lines = []
@@ -101,10 +102,13 @@ def bench_body():
             break
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
-    transient = re.search(r"(?m)^tran\s.*$", deck)
+    control = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc", deck)
+    transient = re.search(r"(?m)^tran\s.*$", control[1]) if control else None
     if not transient:
         raise FaultError("the self-test bench has no tran line")
-    lines += [".control", "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", transient[0],
+    # the bench's simulator settings (set lines) go with its tran line, so both runs step alike
+    settings = re.findall(r"(?m)^set\s.*$", control[1][:transient.start()])
+    lines += [".control", *settings, "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", transient[0],
               "let last = length(time) - 1", "let fail_v = v(bist_fail)[last]", "let done_v = v(bist_done)[last]",
               "print fail_v done_v", "rusage time", ".endc", ".end"]
     return "\n".join(lines)

@@ -84,3 +84,21 @@ def test_bench_body_stops_at_a_flag_and_keeps_the_bench_transient():
     assert transient and transient[0] in body.split("\n")
     assert "stop when v(bist_fail) > 0.6" in body and ".subckt cosmatch " in body.lower()
     assert "$ROOT" not in body and "./cosmatch_logic.vvp" in body
+
+
+def test_bench_body_keeps_the_settings_before_the_transient():
+    body = bist_faults.bench_body(Path(__file__).parent / "cases" / "bist_settings.sp").split("\n")
+    control = body[body.index(".control"):]
+    assert control[1:3] == ["set xtrtol=7", "set maxwarns=3"]
+    assert control.index("tran 100p 3.95u 0 5n") > control.index("stop when v(bist_done) > 0.6")
+    assert "set wr_singlescale" not in body and control[-3:] == ["rusage time", ".endc", ".end"]
+
+
+def test_bench_body_of_the_bench_runs_at_the_default_truncation_tolerance():
+    body = bist_faults.bench_body().split("\n")
+    assert body.index("set xtrtol=7") < body.index("stop when v(bist_fail) > 0.6")
+
+
+def test_bench_without_a_transient_in_its_control_section_fails():
+    with pytest.raises(bist_faults.FaultError):
+        bist_faults.bench_body(Path(__file__).parent / "cases" / "bist_no_transient.sp")

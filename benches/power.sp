@@ -24,10 +24,25 @@ Rdata data_source DI 50
 Vbist bist_source 0 pwl(0 0 503n 0 503.1n {vdd})
 Rbist bist_source BIST_EN 50
 
+* a supply current is judged to tens of microamperes, so the self-test bench's looser tolerance serves
+.option reltol=1e-3
+
 .control
-tran 100p 1.6u 0 500p
+* the default trtol, which ngspice cuts to 1 for the logic's XSPICE devices, as in the self-test bench
+set xtrtol=7
+save i(vsupply)
+tran 100p 1.6u 0 5n
+
+* a failed meas keeps the value it had, and a drawn current is negative
+let update_current = 1
+let test_current = 1
 meas tran update_current avg i(vsupply) from=150n to=400n
 meas tran test_current avg i(vsupply) from=600n to=1600n
+if update_current >= 0 or test_current >= 0
+  echo "error: no supply current measured"
+  quit 1
+end
+
 let idd_update_ma = -1000 * update_current
 let idd_bist_ma = -1000 * test_current
 let idd_ma = idd_update_ma

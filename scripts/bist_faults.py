@@ -10,9 +10,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# every unit of the ladder by the nets at its two ends; FAULT_SET=all runs them all outside CI
-# the msb leg meets N7 through its series switch, at NL7
-EVERY_UNIT = {f"leg {j}": (f"N{j}" if j < 7 else "NL7", f"L{j}") for j in range(8)} | {"terminator": ("N0", "LT")} | {
+# every unit of the ladder by the nets at its two ends, of which an open cuts the second (FAULT_SET=all runs them
+# all outside CI)
+# the msb leg meets N7 through its series switch, at NL7. Its open unit is cut at NL7, because a unit left hanging
+# on NL7 alone, near 0 V at the top of the ladder, took Newton about 25 iterations a time point (350 s at tt up to
+# the first test clock, against 7 s hanging on L7, with the same verdict at the same instant).
+EVERY_UNIT = {f"leg {j}": (f"N{j}", f"L{j}") if j < 7 else ("L7", "NL7") for j in range(8)}
+EVERY_UNIT |= {"terminator": ("N0", "LT")} | {
     f"half {half} of branch {j}-{j - 1}": (f"N{j}", f"M{half.upper()}{j}") for j in range(7, 0, -1) for half in "ab"}
 
 UNITS = ("leg 7", "leg 4", "leg 0", "terminator", "half a of branch 7-6", "half b of branch 1-0")

@@ -39,9 +39,17 @@ def test_ten_percent_on_an_extracted_unit_in_metres():
 
 
 def test_unit_found_with_its_nets_in_either_order():
+    swapped = LADDER.replace("XRL4 N4 L4 VSS", "XRL4 L4 N4 VSS")
+    added, removed = changed_lines(swapped, bist_faults.plant(swapped, "leg 4", "open"))
+    assert removed == ["XRL4 L4 N4 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL4 fault_open N4 VSS rppd w=2.5u l=193u b=0"]
+
+
+def test_open_msb_leg_is_cut_at_its_series_switch():
+    added, removed = changed_lines(LADDER, bist_faults.plant(LADDER, "leg 7", "open"))
+    assert removed == ["XRL7 NL7 L7 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL7 fault_open L7 VSS rppd w=2.5u l=193u b=0"]
     swapped = LADDER.replace("XRL7 NL7 L7 VSS", "XRL7 L7 NL7 VSS")
-    added, removed = changed_lines(swapped, bist_faults.plant(swapped, "leg 7", "open"))
-    assert removed == ["XRL7 L7 NL7 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL7 fault_open NL7 VSS rppd w=2.5u l=193u b=0"]
+    added, _ = changed_lines(swapped, bist_faults.plant(swapped, "leg 7", "open"))
+    assert added == ["XRL7 L7 fault_open VSS rppd w=2.5u l=193u b=0"]
 
 
 def test_missing_or_doubled_unit_fails():

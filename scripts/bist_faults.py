@@ -10,9 +10,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# every unit of the ladder by the nets at its two ends; FAULT_SET=all runs them all outside CI
-# the msb leg meets N7 through its series switch, at NL7
-EVERY_UNIT = {f"leg {j}": (f"N{j}" if j < 7 else "NL7", f"L{j}") for j in range(8)} | {"terminator": ("N0", "LT")} | {
+# every unit of the ladder by the nets at its two ends, of which an open cuts the second (FAULT_SET=all runs them
+# all outside CI)
+# the msb leg meets N7 through its series switch, at NL7. Its open unit is cut at NL7, because a unit left hanging
+# on NL7 alone, near 0 V at the top of the ladder, took Newton about 25 iterations a time point (350 s at tt up to
+# the first test clock, against 7 s hanging on L7, with the same verdict at the same instant).
+EVERY_UNIT = {f"leg {j}": (f"N{j}", f"L{j}") if j < 7 else ("L7", "NL7") for j in range(8)}
+EVERY_UNIT |= {"terminator": ("N0", "LT")} | {
     f"half {half} of branch {j}-{j - 1}": (f"N{j}", f"M{half.upper()}{j}") for j in range(7, 0, -1) for half in "ab"}
 
 UNITS = ("leg 7", "leg 4", "leg 0", "terminator", "half a of branch 7-6", "half b of branch 1-0")
@@ -81,9 +85,10 @@ def plant(text, unit, kind):
     return text[:begin] + changed + text[end:]
 
 
-def bench_body():
-    """The fault-free BIST bench, its .control section replaced by one that stops at BIST_FAIL or the verdict."""
-    deck = (ROOT / "benches" / "bist.sp").read_text()
+def bench_body(bench=ROOT / "benches" / "bist.sp"):
+    """The fault-free BIST bench, its .control section replaced by one that keeps its settings and tran line and stops
+    at BIST_FAIL or the verdict."""
+    deck = Path(bench).read_text()
     top = (ROOT / "circuits" / "cosmatch.spice").read_text()
     top = "\n".join(line for line in top.split("\n") if not line.lower().startswith(".include"))
     lines = []
@@ -101,10 +106,13 @@ def bench_body():
             break
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
-    transient = re.search(r"(?m)^tran\s.*$", deck)
+    control = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc", deck)
+    transient = re.search(r"(?m)^tran\s.*$", control[1]) if control else None
     if not transient:
         raise FaultError("the self-test bench has no tran line")
-    lines += [".control", "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", transient[0],
+    # the bench's simulator settings (set lines) go with its tran line, so both runs step alike
+    settings = re.findall(r"(?m)^set\s.*$", control[1][:transient.start()])
+    lines += [".control", *settings, "stop when v(bist_fail) > 0.6", "stop when v(bist_done) > 0.6", transient[0],
               "let last = length(time) - 1", "let fail_v = v(bist_fail)[last]", "let done_v = v(bist_done)[last]",
               "print fail_v done_v", "rusage time", ".endc", ".end"]
     return "\n".join(lines)

@@ -39,9 +39,17 @@ def test_ten_percent_on_an_extracted_unit_in_metres():
 
 
 def test_unit_found_with_its_nets_in_either_order():
+    swapped = LADDER.replace("XRL4 N4 L4 VSS", "XRL4 L4 N4 VSS")
+    added, removed = changed_lines(swapped, bist_faults.plant(swapped, "leg 4", "open"))
+    assert removed == ["XRL4 L4 N4 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL4 fault_open N4 VSS rppd w=2.5u l=193u b=0"]
+
+
+def test_open_msb_leg_is_cut_at_its_series_switch():
+    added, removed = changed_lines(LADDER, bist_faults.plant(LADDER, "leg 7", "open"))
+    assert removed == ["XRL7 NL7 L7 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL7 fault_open L7 VSS rppd w=2.5u l=193u b=0"]
     swapped = LADDER.replace("XRL7 NL7 L7 VSS", "XRL7 L7 NL7 VSS")
-    added, removed = changed_lines(swapped, bist_faults.plant(swapped, "leg 7", "open"))
-    assert removed == ["XRL7 L7 NL7 VSS rppd w=2.5u l=193u b=0"] and added == ["XRL7 fault_open NL7 VSS rppd w=2.5u l=193u b=0"]
+    added, _ = changed_lines(swapped, bist_faults.plant(swapped, "leg 7", "open"))
+    assert added == ["XRL7 L7 fault_open VSS rppd w=2.5u l=193u b=0"]
 
 
 def test_missing_or_doubled_unit_fails():
@@ -84,3 +92,21 @@ def test_bench_body_stops_at_a_flag_and_keeps_the_bench_transient():
     assert transient and transient[0] in body.split("\n")
     assert "stop when v(bist_fail) > 0.6" in body and ".subckt cosmatch " in body.lower()
     assert "$ROOT" not in body and "./cosmatch_logic.vvp" in body
+
+
+def test_bench_body_keeps_the_settings_before_the_transient():
+    body = bist_faults.bench_body(Path(__file__).parent / "cases" / "bist_settings.sp").split("\n")
+    control = body[body.index(".control"):]
+    assert control[1:3] == ["set xtrtol=7", "set maxwarns=3"]
+    assert control.index("tran 100p 3.95u 0 5n") > control.index("stop when v(bist_done) > 0.6")
+    assert "set wr_singlescale" not in body and control[-3:] == ["rusage time", ".endc", ".end"]
+
+
+def test_bench_body_of_the_bench_runs_at_the_default_truncation_tolerance():
+    body = bist_faults.bench_body().split("\n")
+    assert body.index("set xtrtol=7") < body.index("stop when v(bist_fail) > 0.6")
+
+
+def test_bench_without_a_transient_in_its_control_section_fails():
+    with pytest.raises(bist_faults.FaultError):
+        bist_faults.bench_body(Path(__file__).parent / "cases" / "bist_no_transient.sp")

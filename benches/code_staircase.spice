@@ -5,6 +5,10 @@
 * 2 ns edges: with 5 ns edges three runs of 33 stopped on a timestep too small in the middle of a carry's edge
 .param code_time = 2u edge = 2n
 Vcode code 0 pwl(0 0 {256*code_time} 256)
+* Vbreak drives nothing: its corners are breakpoints at every whole code, so each code has a time point at
+* its sampling instant, and 100 ns before every edge, so no step much longer than 100 ns runs into an edge
+* (with steps of up to 1 us into the edges, an ss_cold run stopped on a timestep too small at the code 4 to 5 edge)
+Vbreak break 0 pulse(0 1 0 {code_time/2 - 100n} {code_time/2} 100n {code_time})
 VD7 d7_source 0 pulse(0 {vdd} {127.5*code_time} {edge} {edge} {128*code_time - edge} {256*code_time})
 VD6 d6_source 0 pulse(0 {vdd} {63.5*code_time} {edge} {edge} {64*code_time - edge} {128*code_time})
 VD5 d5_source 0 pulse(0 {vdd} {31.5*code_time} {edge} {edge} {32*code_time - edge} {64*code_time})

@@ -12,12 +12,14 @@ XDUT VDD 0 VCM VREFN IREF OUT D7 D6 D5 D4 D3 D2 D1 D0 TERM
 
 * the whole codes lie on settled plateaus, where a tolerance ten times looser than the sign-off's moves
 * OUT by at most 0.0002 LSB (all 33 runs of the three corners) and halves the run
-.option reltol=1e-3
+* trtol=100 (7 by default) loosens the truncation-error limit on the settling after each edge; with the
+* breakpoints of the stimulus it moved every code of the 33 runs by at most 0.0003 LSB and halved the run again
+.option reltol=1e-3 trtol=100
 
 .control
-* code_time 2 us: codes 0 to 255 and a quarter code more; at most 100 ns a step, so each whole code has
-* a point within 0.05 code
-tran 100n 510.5u 0 100n
+* code_time 2 us: codes 0 to 255 and a quarter code more, with a time point at every whole code
+save code out xdut.sum vcm
+tran 100n 510.5u 0 1u
 let sum_error = v(xdut.sum) - v(vcm)
 wrdata linearity.dat v(code) v(out) sum_error
 rusage time

@@ -25,7 +25,10 @@ Vdata data_source 0 pwl(0 0 52n 0 52.1n {vdd} 240n {vdd} 240.1n 0)
 Rdata data_source DI 50
 
 .control
-tran 10p 420n 0 50p
+* steps of up to 200 ps: against 50 ps, the settling times of the nine runs moved by at most 0.02 ns
+* (0.07 ns falling) and the excursion at SUM not at all
+save out clk d7 xdut.sum vcm
+tran 10p 420n 0 200p
 let sum_error = v(xdut.sum) - v(vcm)
 wrdata step.dat v(out) v(clk) v(d7) sum_error
 rusage time

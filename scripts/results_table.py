@@ -55,7 +55,7 @@ def read_values(folder):
             value = float(entry["value"])
         except (TypeError, ValueError):
             raise TableError(f"{path}: row {entry['row']} at {entry['where']} has no number: {entry['value']!r}") from None
-        corner = entry["where"].split()[0] if entry["where"] else ""
+        corner = entry["where"].split()[0].rstrip(",") if entry["where"] else ""
         values.setdefault(entry["row"], {}).setdefault(corner, []).append((value, entry["netlist"]))
     return values
 

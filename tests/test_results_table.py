@@ -92,3 +92,9 @@ def test_main_writes_each_configuration_between_the_markers(tmp_path):
     assert "| dnl | at most 0.5 | 0.2 |" in text and "|  |  | 66 | deg | extracted |" in text
     with pytest.raises(results_table.TableError):
         results_table.main(["run 1", str(document), "no-colon-here"])
+
+
+def test_statistic_rows_land_in_their_corner(tmp_path):
+    config, folder = project(tmp_path, [("dnl", '"tt, sigma of 10 samples"', 0.2, "schematic"),
+                                        ("dnl", '"ff_hot, sigma of 10 samples"', 0.4, "schematic")])
+    assert "| dnl | at most 0.5 | 0.2 |  | 0.4 | LSB |" in results_table.table(config, folder)

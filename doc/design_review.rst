@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand arithmetic. A second review of the plan
-added C1 to C3, and a review of the first landed circuit added R10 to R20. Each finding is listed with
-its failing case, its severity, the fix and the test or run of this project that covers it.
+added C1 to C3, a review of the first landed circuit added R10 to R20, and a review of the design with
+the drawn ladder added R21 to R30. Each finding is listed with its failing case, its severity, the fix and
+the test or run of this project that covers it. R21 to R29 ask for changes to the op-amp, the ladder and
+the benches that are not made yet, and are listed once they are.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +165,14 @@ its failing case, its severity, the fix and the test or run of this project that
      - ``linearity`` over 10 samples at every corner prints ``solver_fallbacks`` (all at the first
        operating point: one a run, three at ff_hot sample 6, which needs source stepping); the CI time
        in the README.
+   * - R30
+     - The locked staircases and self-tests alone cost 170 CPU minutes on the slower of two machines,
+       so a CI run cannot finish within 120 minutes on 2 cores.
+     - blocks every landing on a 2-core machine
+     - The cost of each run was cut, never a sample, corner or temperature: the self-tests at ngspice's
+       default truncation tolerance, which the logic's XSPICE devices had cut to a seventh; Tian's probe
+       as the two ports of one ``sp`` analysis, one operating point a configuration; the staircase with
+       a breakpoint at every whole code and a looser truncation tolerance. Each was kept only where
+       every row's worst value and every self-test verdict held (Design failures).
+     - The CI time printed by ``.ci/run`` and the table of each bench's time in the README (5575 s of
+       CPU time and 811 s of wall time on 8 cores for 7b0ee90).

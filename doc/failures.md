@@ -410,5 +410,77 @@ step 16 at ss_cold and -40 C), and the two of ss_cold step 16 were found only by
 fallback, which signoff notes. Every configuration of the bench alters the controls and solves its
 operating point from zero, so each meets the first operating point's singular matrix at the op-amp's
 noise nodes and falls back to gmin stepping. That configuration's margin, 107.66 deg, equals those of
-the same pattern at its neighbours. Not fixed; it stands in the open items beside the staircase's first
+the same pattern at its neighbours. The loop bench now solves one operating point a configuration (see
+'Sign-off run over its time aim on two cores'); in the CI of 7b0ee90 none needed the transient fallback,
+and the gmin stepping of every operating point stands in the open items beside the staircase's first
 operating point.
+
+## Sign-off run over its time aim on two cores
+
+The CI run of 0039897 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores) took 1513 s of wall
+time and 10309 s of user CPU time, against 120 CPU minutes, the most that a machine with 2 cores finishes
+within 120 minutes. The decks of that commit printed no time of their own, so the time of a run was read
+from its folder's file times: the staircases took 3375 s (33 runs), the self-tests 2073 s (30), the
+planted-unit self-tests about 3240 s (42, two at a time a corner for 1620 s), the loop 962 s (9), the
+comparator 384 s, the step 403 s, null_startup 182 s, null_loop 132 s and power 104 s. Device
+evaluation took about 85% of every run, at about 1.7 ms a Newton iteration of the macro.
+
+Fixes, each kept only where every row's worst value moved by less than 2% of its distance to the limit
+and every self-test verdict stayed, over all the runs of its bench:
+
+- Self-tests, planted-unit self-tests and power: ngspice cuts trtol from 7 to 1 for the whole circuit
+  when XSPICE devices (the logic) are present. `set xtrtol=7` restores the default: 44 to 53 s a
+  self-test against 65 to 75 s, margins within 0.013 mV. About 57% of a self-test's time points follow
+  the 100 ps corners of the 32 MHz CLK, which reaches only the logic; CLK keeps running with its real
+  edges. The power bench also runs at a tolerance of 1e-3 and a 5 ns largest step (25 s against 70 s).
+- The planted open on the msb leg left the unit hanging on NL7, near 0 V at the top of the ladder, and
+  Newton then needed about 25 iterations a time point (324 to 445 s a corner). The open is now cut at the
+  unit's NL7 end, which leaves the same unit open; the run takes 7 to 8 s and is flagged at the same
+  instant (603.18 ns at tt).
+- Loop: each `ac` solves its operating point from zero (ngspice resets the circuit for every analysis)
+  and falls back to gmin stepping, about 600 Newton iterations. Tian's probe is now the two ports of one
+  `sp` analysis, port 2 reaching SUM through 1 uF that is taken out of z22 again, so a configuration needs
+  one operating point instead of two. All 342 margins but one moved by less than 1e-6 deg. The one,
+  step 16 at ss_cold and -40 C, moved from 107.6641 to 107.6681 deg: its old operating points came from
+  ngspice's transient fallback, and its crossover now matches its neighbours'. null_loop takes its closed
+  and killed impedances from one `sp` analysis in the same way, and null_startup runs at a 500 ns largest
+  step (null_wake_us within 0.07 us).
+- Staircase: a truncation tolerance of 100 with a breakpoint at every whole code and 100 ns before every
+  edge, steps of up to 1 us between them, and only the vectors that wrdata needs. Every code of the 33 runs
+  stayed within 0.0003 LSB. With the breakpoints at the whole codes alone and 1 us steps, an ss_cold run
+  stopped on a timestep too small.
+- Step: steps of up to 200 ps in place of 50 ps, and only the vectors that wrdata needs; the settling
+  times moved by at most 0.02 ns.
+
+Tried and not kept: a code time of 1 us (11% less time at tt, but INL 0.0243 to 0.0331 LSB and SUM's
+tracking error doubled); `set xtrtol=7` on the step (the SUM excursion fell from 109.06 to 108.56 mV at
+tt); a 20 ns largest step, fewer saved vectors, `vntol=1e-5` and `minbreak` on the self-test (no gain, or
+the TCLK edge seen 3 ns late); BIST_EN at 303 ns in place of 503 ns (ss_cold sample 6 failed at step 1,
+22 mV off); source stepping alone, other gmin stepping factors and node sets on the loop (slower, or
+another operating point); 1, 2 and 5 ns steps in the comparator (delay 0.12 to 0.65 ns shorter).
+
+The CI run of 7b0ee90 took 811 s of wall time and 5575 s of user CPU time. Its worst values against
+those of 0039897 (the same circuits), with the move allowed:
+
+| row | 0039897 | 7b0ee90 | moved | allowed |
+|---|---|---|---|---|
+| dnl | 0.303251 (ff_hot sample 6) | 0.303376 | +0.000125 LSB | 0.0039 |
+| inl | 0.185234 (ff_hot sample 6) | 0.185316 | +0.000082 LSB | 0.016 |
+| settling | 29.5408 (ss_cold, 85 C) | 29.557 | +0.016 ns | 0.091 |
+| phase_margin | 76.83 (ff_hot, 85 C) | 76.83 | 0 | 0.34 |
+| booster_margin | 69.17 (ff_hot, 85 C) | 69.17 | 0 | 0.18 |
+| supply_current | 1.752383 | 1.752878 | +0.0005 mA | 0.025 |
+| fs_swing_tt | 0.496087 | 0.496086 | -0.000001 V | 0.00016 |
+| fs_swing | 0.495349 (ff_hot) | 0.495349 | 0 | 0.00045 |
+| null_margin | 68.0541 (ff_hot, -40 C) | 68.0541 | 0 | 0.16 |
+| null_wakeup | 30.5298 (ss_cold) | 30.4746 | -0.055 us | 3.4 |
+| comparator_offset_a | 1.345378 (ff_hot) | 1.345378 | 0 | 0.0031 |
+| comparator_offset_b | 1.760194 (ff_hot) | 1.760194 | 0 | 0.0052 |
+| comparator_delay | 30.1574 (ss_cold sample 2) | 30.1574 | 0 | 0.20 |
+
+Every one of the 30 self-tests gave pass_clocks 34 and no BIST_FAIL in both runs, and the least margin
+went from 7.513 to 7.505 mV (largest change of a run 0.013 mV). Each of the 42 planted units was flagged
+or not exactly as before (bist_open and bist_half 100%, bist_ten 0, 0 and 50% at tt, ss_cold and ff_hot).
+Each staircase still falls back to gmin stepping at its first operating point only; in the loop bench one
+of the 342 operating points (step 7 at tt and -40 C) went on to source stepping and none to the transient
+fallback.

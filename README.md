@@ -8,8 +8,8 @@ turn and holding the op-amp output against a window that is a ratio of the same 
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job: the 256-code staircase, the full-scale step and a self-test at typical, with their plots in `doc/plots/` (2 minutes on 8 cores) |
-| `bash .ci/run` | the tests as CI runs them: the measurement tests, then `signoff run` on every configuration in `signoff/` (14 minutes on 8 cores) |
+| `make typical` | the main job: the 256-code staircase, the full-scale step and a self-test at typical, with their plots in `doc/plots/` (1.9 minutes in a fresh clone of d366b87 on 8 cores) |
+| `bash .ci/run` | the tests as CI runs them: the measurement tests, then `signoff run` on every configuration in `signoff/` (13.5 minutes in a fresh clone of 7b0ee90 on 8 cores) |
 
 Both need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 kit
 under `$PDK_ROOT` and the sign-off command `signoff`, and install the Python packages of

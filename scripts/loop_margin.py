@@ -85,18 +85,15 @@ def margin(frequency, gain):
 
 def configuration_margin(path, ports=False):
     frequency, responses = read_injections(path, ports)
-    return margin(frequency, loop_gain(*responses))
+    try:
+        return margin(frequency, loop_gain(*responses))
+    except MarginError as error:
+        raise MarginError(f"{path}: {error}") from None
 
 
 def worst_margin(paths, ports=False):
     """Margins of every configuration in order, and the least of them."""
-    results = []
-    for path in paths:
-        frequency, responses = read_injections(path, ports)
-        try:
-            results.append(margin(frequency, loop_gain(*responses)))
-        except MarginError as error:
-            raise MarginError(f"{path}: {error}") from None
+    results = [configuration_margin(path, ports) for path in paths]
     if not results:
         raise MarginError("no configuration to judge")
     return results, min(phase_margin for _, phase_margin in results)

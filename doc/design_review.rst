@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand arithmetic. A second review of the plan
-added C1 to C3, a review of the first landed circuit added R10 to R20, and a review of the design with
-the drawn ladder added R21 to R30. Each finding is listed with its failing case, its severity, the fix and
-the test or run of this project that covers it. R21 to R29 ask for changes to the op-amp, the ladder and
-the benches that are not made yet, and are listed once they are.
+added C1 to C3, a review of the first landed circuit added R10 to R20, a review of the design with
+the drawn ladder added R21 to R30, and a reading of the README's pin table added R31. Each finding is
+listed with its failing case, its severity, the fix and the test or run of this project that covers
+it. R21 to R29 ask for changes to the op-amp, the ladder and the benches that are not made yet, and are
+listed once they are.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +177,8 @@ the benches that are not made yet, and are listed once they are.
        every row's worst value and every self-test verdict held (Design failures).
      - The CI time printed by ``.ci/run`` and the table of each bench's time in the README (5575 s of
        CPU time and 811 s of wall time on 8 cores for 7b0ee90).
+   * - R31
+     - The pin table gave no source impedance for VCM, whose current moves with the code, or VREFN.
+     - blocks inl in the user's system
+     - The pin table asks for at most 2 Ohm on both.
+     - Every bench drives both through 2 Ohm.

@@ -39,8 +39,8 @@ under `$PDK_ROOT` and the sign-off command `signoff`, and install the Python pac
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
-| VCM | reference | 0.25 V, virtual ground and ladder drive |
-| VREFN | reference | 0 V, the ladder's top end |
+| VCM | reference | 0.25 V, virtual ground and ladder drive, from a source of at most 2 Ohm as in every figure: in operation it supplies a current that moves with the code by up to 25 uA |
+| VREFN | reference | 0 V, the ladder's top end, from a source of at most 2 Ohm as in every figure: in operation it sinks the ladder's constant 25 uA |
 | IREF | reference | 10 uA into the macro |
 | OUT | analog output | 0.25 to 0.748 V into 1 pF |
 | CLK, D_IN[7:0] | input | update clock (32 MHz) and code, registered on the rising edge |
